@@ -1,0 +1,12 @@
+settling measure on an output that never rises
+* expect error
+v1 a 0 0
+r1 a b 1k
+c1 b 0 1n
+.control
+tran 5n 12u 0 5n
+let mv = v(b)
+set figure = t_settle_us
+source benches/measure/settle.ctl
+.endc
+.end
