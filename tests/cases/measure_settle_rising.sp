@@ -6,6 +6,7 @@ c1 b 0 1n
 .control
 tran 5n 12u 0 5n
 let mv = v(b)
+let settle_from = 0
 set figure = t_settle_us
 source benches/measure/settle.ctl
 .endc

@@ -1,0 +1,20 @@
+BUNTING-VREF settled output
+.include design/bunting_vref.spice
+.include benches/dut.inc
+vsup vsup 0 pwl(0 0 10u {vdd})
+.save v(vref) v(vdd) v(xdut.xstart.kick) v(xdut.xstart.sense)
+
+.control
+tran 20n 60u 0 50n
+
+* check the last 5 us ran
+let last = time ge 55u
+let alive_vref = v(vref) * last + 0.8 * (1 - last)
+let alive_kick = v(xdut.xstart.kick) * last
+let alive_sense = (v(xdut.xstart.sense) - 0.25) * last + 0.1 * (1 - last)
+source benches/measure/alive.ctl
+
+let vref_mv = 1e3 * mean(v(vref) * last) / mean(last)
+echo "vref_mv = $&vref_mv"
+.endc
+.end

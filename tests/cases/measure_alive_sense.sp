@@ -1,0 +1,12 @@
+running check with the sense copy starved
+* expect error
+r1 a 0 1
+v1 a 0 0
+.control
+op
+compose alive_vref start=0.80 stop=0.82 step=0.005
+let alive_kick = alive_vref * 0
+let alive_sense = alive_vref * 0 - 0.4
+source benches/measure/alive.ctl
+.endc
+.end
