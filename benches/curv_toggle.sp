@@ -1,126 +1,110 @@
-curvature block: CCEN toggled low, high, low at -40 and 125 C
-.include build/dev/bias_fixture.spice
-.include design/vref_curv.spice
-
-* feed the block through 1 ohm, the fixture from the same supply
+vref_curv block on the real generator: CCEN toggled low, high, low at -40 and 125 C
+* feed the three blocks through 1 ohm
 vsup vsup 0 {vdd}
-rdd vsup vddb 1
-xf vsup 0 vbp vbpc vbn vbnc bias_fixture
+rsup vsup vdd 1
+xsu vdd 0 vbp vbpc vbn vbnc vref_startup
+xig vdd 0 vbp vbpc vbn vbnc vref_igen
+xdut vdd 0 vbp vbpc vbn vbnc ccen vrefn pan vref_curv
 
-* hold VREF and PA, read what the block injects
+* load the bias lines as in the top: 1 pF MIM to each line's own rail
+xdbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdbnc vbnc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* hold VREF and PA with ammeters: I_cold is sunk from VREF, I_hot sourced into PA
 vvref vrefn 0 0.82
 vpa pan 0 0.55
-xload 0 vrefn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload 0 vrefn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.5 as=3.5 pd=25 ps=25
 
-* toggle CCEN with 5 ns CMOS edges through 1 kohm: low, high at 20 us, low at 220 us
-vccen ccs 0 dc 0 pwl(0 0 20u 0 20.005u {vdd} 220u {vdd} 220.005u 0 420u 0)
+* drive CCEN from the supply through 1 kohm, 5 ns edges: low, high at 10 us, low at 110 us
+vctl ctl 0 dc 0 pwl(0 0 10u 0 10.005u 1 110u 1 110.005u 0 210u 0)
+bcc ccs 0 v=v(vsup)*v(ctl)
 rccen ccs ccen 1k
-xdut vddb 0 vbp vbpc vbn vbnc ccen vrefn pan vref_curv
-bt tn 0 v=temper
+
+* sense die temperature
+btemp tsense 0 v=temper
+.save i(vvref) i(vpa) v(tsense) v(xsu.kick) v(xsu.sense)
 
 .control
-set num_threads=1
-save v(tn) v(vsup) i(vvref) i(vpa)
-let tl = vector(2)
-let tl[0] = -40
-let tl[1] = 125
-let j = 0
-while j < 2
-  let tset = tl[j]
-  option temp=$&tset
-  * DC values with CCEN high and low
-  alter vccen dc=0
+* run at both ends of the range, where one correction flows
+let toggle_err_na = 0
+foreach tset -40 125
+  option temp=$tset
+
+  * take DC values of both currents with CCEN high, then low
+  alter vctl dc=1
   op
-  let vhi = v(vsup)
-  alter vccen dc=$&vhi
+  let dc_on_cold = -i(vvref)*1e9
+  let dc_on_hot = i(vpa)*1e9
+  let kick_op = abs(v(xsu.kick))
+  let sense_op = v(xsu.sense)
+  if kick_op > 0.05
+    echo "Error: generator not running at $tset C: kick gate at $&kick_op V"
+  end
+  if sense_op < 0.25
+    echo "Error: generator not running at $tset C: sense node at $&sense_op V"
+  end
+  set s_on_cold = $&dc_on_cold
+  set s_on_hot = $&dc_on_hot
+  alter vctl dc=0
   op
-  let iv = i(vvref)
-  let ip = i(vpa)
-  let on_cold = ((abs(iv)-iv) + (abs(ip)-ip))/2*1e9
-  let on_hot = ((abs(iv)+iv) + (abs(ip)+ip))/2*1e9
-  set son_cold = $&on_cold
-  set son_hot = $&on_hot
-  alter vccen dc=0
-  op
-  let iv = i(vvref)
-  let ip = i(vpa)
-  let off_cold = ((abs(iv)-iv) + (abs(ip)-ip))/2*1e9
-  let off_hot = ((abs(iv)+iv) + (abs(ip)+ip))/2*1e9
-  set soff_cold = $&off_cold
-  set soff_hot = $&off_hot
-  * the transient, read at the end of each phase
+  let dc_off_cold = -i(vvref)*1e9
+  let dc_off_hot = i(vpa)*1e9
+  set s_off_cold = $&dc_off_cold
+  set s_off_hot = $&dc_off_hot
+
+  * toggle CCEN; gear, as trapezoidal integration leaves a false step of tens of nA
+  * in an ideal source's current after a fast edge
   option method=gear
-  tran 50n 420u 0 200n
-  let iv = i(vvref)
-  let ip = i(vpa)
-  let cold = ((abs(iv)-iv) + (abs(ip)-ip))/2*1e9
-  let hot = ((abs(iv)+iv) + (abs(ip)+ip))/2*1e9
-  linearize cold hot
-  let on_cold = $son_cold
-  let on_hot = $son_hot
-  let off_cold = $soff_cold
-  let off_hot = $soff_hot
-  let c_off0 = cold[380]
-  let h_off0 = hot[380]
-  let c_on = cold[4380]
-  let h_on = hot[4380]
-  let c_off1 = cold[8380]
-  let h_off1 = hot[8380]
-  * landing error against DC, worst of both currents, in nA
-  let eon = vector(2)
-  let eon[0] = abs(c_on - on_cold)
-  let eon[1] = abs(h_on - on_hot)
-  let e_on = vecmax(eon)
-  let eoff = vector(4)
-  let eoff[0] = abs(c_off0 - off_cold)
-  let eoff[1] = abs(h_off0 - off_hot)
-  let eoff[2] = abs(c_off1 - off_cold)
-  let eoff[3] = abs(h_off1 - off_hot)
-  let e_off = vecmax(eoff)
-  * settling of the active current to 1 % after each CCEN edge, in us
-  if tset < 0
-    set tag = m40
-    let act = cold
-    let dcon = on_cold
+  tran 100n 210u 0 500n
+  let kick_max = vecmax(abs(v(xsu.kick)))
+  let sense_min = vecmin(v(xsu.sense))
+  if kick_max > 0.05
+    echo "Error: generator not running in the toggle at $tset C: kick gate up to $&kick_max V"
+  end
+  if sense_min < 0.25
+    echo "Error: generator not running in the toggle at $tset C: sense node down to $&sense_min V"
+  end
+
+  * read both currents 1 us before each edge and before the end, on a 100 ns grid
+  let icold = -i(vvref)*1e9
+  let ihot = i(vpa)*1e9
+  linearize icold ihot
+  if length(icold) < 2091
+    echo "Error: toggle transient at $tset C stopped early"
+  end
+  let c_off0 = icold[90]
+  let h_off0 = ihot[90]
+  let c_on = icold[1090]
+  let h_on = ihot[1090]
+  let c_off1 = icold[2090]
+  let h_off1 = ihot[2090]
+
+  * compare with DC, worst gap of both currents over the three phases
+  let gap = vector(6)
+  let gap[0] = abs(c_off0 - $s_off_cold)
+  let gap[1] = abs(h_off0 - $s_off_hot)
+  let gap[2] = abs(c_on - $s_on_cold)
+  let gap[3] = abs(h_on - $s_on_hot)
+  let gap[4] = abs(c_off1 - $s_off_cold)
+  let gap[5] = abs(h_off1 - $s_off_hot)
+  let worst = vecmax(gap)
+  if worst > toggle_err_na
+    let toggle_err_na = worst
+  end
+  * print the current that flows at this end, DC against transient
+  if $tset < 0
+    let dc_on = $s_on_cold
+    echo "icold_dc_40_na = $&dc_on"
+    echo "icold_tran_40_na = $&c_on"
   else
-    set tag = 125
-    let act = hot
-    let dcon = on_hot
+    let dc_on = $s_on_hot
+    echo "ihot_dc_125_na = $&dc_on"
+    echo "ihot_tran_125_na = $&h_on"
   end
-  let err = abs(act - dcon)
-  let k = 400
-  let kon = 400
-  while k < 4400
-    if err[k] > 0.01*dcon
-      let kon = k
-    end
-    let k = k + 1
-  end
-  let k = 4400
-  let koff = 4400
-  while k < 8400
-    if abs(act[k]) > 0.01*dcon
-      let koff = k
-    end
-    let k = k + 1
-  end
-  let t_on = (kon - 400)*0.05
-  let t_off = (koff - 4400)*0.05
-  echo "icold_dc_on_{$tag}_na = $&on_cold"
-  echo "icold_tran_on_{$tag}_na = $&c_on"
-  echo "ihot_dc_on_{$tag}_na = $&on_hot"
-  echo "ihot_tran_on_{$tag}_na = $&h_on"
-  echo "icold_dc_off_{$tag}_na = $&off_cold"
-  echo "icold_tran_off_{$tag}_na = $&c_off1"
-  echo "ihot_dc_off_{$tag}_na = $&off_hot"
-  echo "ihot_tran_off_{$tag}_na = $&h_off1"
-  echo "land_err_on_{$tag}_na = $&e_on"
-  echo "land_err_off_{$tag}_na = $&e_off"
-  echo "settle_on_{$tag}_us = $&t_on"
-  echo "settle_off_{$tag}_us = $&t_off"
-  wrdata curv_toggle_{$tag}.dat cold hot
   destroy all
-  let j = j + 1
 end
+echo "toggle_err_na = $&toggle_err_na"
 .endc
 .end

@@ -1,0 +1,41 @@
+# Design notes
+
+Each entry is a failure met while designing BUNTING-VREF, with its cause and the fix. Figures are from schematic runs of the benches named.
+
+## Generator (`vref_igen`)
+
+**I0 fell with temperature (fitted exponent -0.12).** M1 and M2 at W/L near 1 ran in moderate inversion, where the slope factor and body effect change with temperature, so VX was not PTAT and VX/T fell 12% over the range. Fix: M1 and M2 units at W/L 6 (W=36 L=6), which gives an exponent of 0.15 and a flatness of about 4% (`igen`).
+
+**sigma(I0) was 4.5%.** The generator mirror's mismatch moves VX, and a shallow triode MR (VX/VOV4 near 0.4) made I0 about 3.5 times as sensitive as the square law. Fix: 1600 um^2 mirror devices, a six-unit M4 stack for a higher VOV4 and a three-unit MR. sigma(I0) is now 1.1 to 1.3% (30 samples), still above the 1% allocation (see the error budget).
+
+**The sense copy never conducted.** A narrow pfet (W=1 L=12) on VBP stayed off, and an NMOS cascode above the sense diode starved the path, so the kick stayed at 0.6 V. Fix: a W=3 L=20 PMOS sense copy through the PMOS cascode only, with VBNC checked by a series nfet in the release path.
+
+## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
+
+**VREF rose 0.3 mV/K with a narrow M33 and a strongly inverted pair.** The composite diode's PTAT term is about n VDS34, so with VDS34 of at least 0.15 V at -40 C it already cancelled most of the threshold slope. Fix: a wide M33 (W/L 12, weak to moderate inversion adds a CTAT term), a pair ratio of 2 and L2 = 1.
+
+**The pair source sat at 0.10 V at -40 C with pair units at W/L 0.4**, below the tail's VDSAT + 50 mV. Fix: pair units of W=10 L=4 in moderate inversion, which lifts S to 0.17 V.
+
+**A cascoded tail did not fit under the pair.** NU plus NC needs S of about 0.4 V and S is 0.17 V. Fix: the tail is two plain NU units, with 114 mV of margin at ss, -40 C, 1.65 V. Supply rejection still comes from the cascoded PMOS mirror.
+
+**M34 drifted into saturation** with M33 at W/L 20 and a pair ratio of 3. Fix: M33 at W/L 12 and a pair ratio of 2, which leaves M34 about 10 mV inside triode at ss, -40 C.
+
+## Curvature correction (`vref_curv`)
+
+**The shunt leaves saturation at 1.7 V, ss, -40 C** if its current is turned round by a PMOS mirror whose diode loads its drain (0.49 V available against about 0.60 V needed). Fix: a cascoded PMOS unit feeds the shunt's drain and the surplus J = I0 - I_C goes into an NMOS diode, so the drain sits near 0.6 V. The comparators then work on J: I_cold = (c - a) I0 - J and I_hot = J - (c - b) I0.
+
+**A single L = 50 um shunt found no model.** The nfet_01v8 bins stop at L = 20 um. Fix: three W x L20 segments in series.
+
+**The shunt had 9 mV of margin at ff, 125 C** with the J diode built from W=12 L=6 units. Fix: J units of W=4 L=12 lift the shunt drain by about 70 mV.
+
+**Breakpoints spread 19 C (cold) and 21 C (hot) over corners** with one pfet diode unit on the shunt gate (ratio slope about -0.8 %/K). Fix: eight diode units put the pfet in weak inversion and steepen the slope to about -1.08 %/K, so the spread fell to 13.8 and 15.4 C on an ideal bias, and 12.8 and 13.2 C on the real generator.
+
+**The correction first bent the ends the wrong way.** The first cut raised VREF at both ends, but the first-order curve with the real generator is a bowl about 9 mV deep (ends high). Fix: the cold output sinks from VREF and the hot output sources into PA, both lowering VREF, with g_c = 10/36 and g_h = 1.5 and the hot break moved out to I_C = I0/5. Drift at tt fell from 66.9 to 26.2 ppm/C (`drift`).
+
+## Benches and kit traps
+
+**A false CCEN-off current in the toggle transient.** Trapezoidal integration rang on the clamped gate node against the ideal VREF and PA sources. Fix: `method=gear` in that bench.
+
+**Parameter names clash with the kit.** A deck `.param ln` or `wn` collides with names inside the model files (error "Undefined parameter swx_nrds"). Fix: longer names.
+
+**ngspice control language.** `lt` and `gt` are comparison operators, so a vector named `lt` breaks an expression, and `>` redirects output. A `source` of a measure script starts a new circuit, so every analysis of a deck runs before its first measure script.
