@@ -64,14 +64,14 @@ echo "icold_40_na = $&icold_40_na"
 echo "ihot_125_na = $&ihot_125_na"
 
 * set the gains and breaks from design/vref_curv.spice (its device comments):
-* cold: node nc takes 1 unit less 7/3 J = 7/3 (I_C - 4/7 I0) into the 3-unit diode,
-*   xoc1 mirrors it at g_c = 10/36, so I_cold = g_ce (I_C - a I0)
-* hot: node nh takes 5/4 J (3 3/4 J copies) less 1 unit = 5/4 (I0/5 - I_C) from the
+* cold: node nc takes 5.5/3 J less 1 unit = 5.5/3 (I_C - 5/11 I0) into the 3-unit diode,
+*   xoc1 mirrors it at g_c = 12/36, so I_cold = g_ce (I_C - a I0)
+* hot: node nh takes 3.775/3 J less 1 unit = 3.775/3 (b I0 - I_C) from the
 *   1-unit pfet diode, xoh1 mirrors it at g_h = 1.5, so I_hot = g_he (b I0 - I_C)
-let a = 4/7
-let g_ce = (10/36)*(7/3)
-let b = 1/5
-let g_he = 1.5*(5/4)
+let a = 1 - 3/5.5
+let g_ce = (12/36)*(5.5/3)
+let b = 1 - 3/3.775
+let g_he = 1.5*(3.775/3)
 
 * find the cold break: I_cold falls through 2 % of I0 (sweep step 5 K)
 let kc = -1

@@ -14,7 +14,7 @@ xpd7 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48
 xpd8 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode unit 8 of 8
 
 * sink the CTAT shunt current I_C
-xs1 d g s1 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ 3 x L=20 in series: W=1.23 puts I_C = 0.57 I0 near -10 C
+xs1 d g s1 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ 3 x L=20 in series: W=1.23 sets I_C near 0.5 I0 at 0 C, tt
 xs2 s1 g s2 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ second segment of the long shunt
 xs3 s2 g VSS VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ third segment of the long shunt
 
@@ -30,39 +30,37 @@ xj2c d VBNC nj2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 xj3 nj3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J diode unit 3 of 3
 xj3c d VBNC nj3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 
-* compare at the cold node: 1 unit against 7/3 J
+* compare at the cold node: 5.5/3 J against 1 unit
 xpc1 pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit source
 xpc2 nc VBPC pc1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xjc1 njc1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 7: cold break at I_C = 4/7 I0
+xjc1 njc1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 5.5: cold break at I_C = 5/11 I0 (near 4 C at tt)
 xjc1c nc VBNC njc1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc2 njc2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 7
+xjc2 njc2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 5.5
 xjc2c nc VBNC njc2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc3 njc3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 7
+xjc3 njc3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 5.5
 xjc3c nc VBNC njc3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc4 njc4 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 4 of 7
+xjc4 njc4 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 4 of 5.5
 xjc4c nc VBNC njc4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc5 njc5 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 5 of 7
+xjc5 njc5 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 5 of 5.5
 xjc5c nc VBNC njc5 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc6 njc6 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 6 of 7
+xjc6 njc6 d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ J copy 6 at half width
 xjc6c nc VBNC njc6 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc7 njc7 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 7 of 7
-xjc7c nc VBNC njc7 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xdc1 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 1 of 3
 xdc2 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 2 of 3
-xdc3 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 3 of 3: g_c = 2/3
+xdc3 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 3 of 3
 
-* compare at the hot node: 4/3 J against 1 unit
+* compare at the hot node: 3.775/3 J against 1 unit
 xph1 ph1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit source
 xph2 nh VBPC ph1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 4: hot break at I_C = I0/4
+xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.775: hot break at I_C = 0.205 I0 (near 93 C at tt)
 xjh1c nh VBNC njh1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh2 njh2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 4
+xjh2 njh2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 3.775
 xjh2c nh VBNC njh2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh3 njh3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 4
+xjh3 njh3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 3.775
 xjh3c nh VBNC njh3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ J copy 4 of 4 at 3/4 width: hot break at I_C = I0/5
+xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=12 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ J copy 4 at 0.775 width: the hot break moves about 9 K per 0.1 copy
 xjh4c nh VBNC njh4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xdh1 nh nh VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_hot diode, one unit: g_h = 2
+xdh1 nh nh VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_hot diode, one unit
 
 * invert CCEN for the pass gates and clamps
 xinp ccb CCEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin: small, no static current
@@ -79,8 +77,8 @@ xthp gh ccb nh VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xclh gh CCEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp: output gate to VDD when CCEN low
 
 * sink I_cold from VREF: the first-order curve is a bowl, so the cold end is pulled down
-xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ g_c = 10/36
+xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ g_c = 12/36: about 0.15 mV/K below the cold break
 
 * source I_hot into PA: pulls the hot end down
-xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.4 as=10.4 pd=72.6 ps=72.6 $ g_h = 1.5
+xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.4 as=10.4 pd=72.6 ps=72.6 $ g_h = 1.5: about 0.2 mV/K above the hot break
 .ends

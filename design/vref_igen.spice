@@ -53,6 +53,10 @@ xm4_4 r43 g4 r44 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xm4_5 r44 g4 r45 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm4_6 r45 g4 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
+* pre-bias MR's gate while the lines are dead
+xpre VDD VBPC g4 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower on VBPC: g4 rises to VBPC - VT with the ramp, so the kick finds the 11 pF of M4 and MR charged; VGS at most -0.14 V once running, fA off
+
 * VBN: NU diode through its cascode
 xpn1 n1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * PU unit

@@ -2,8 +2,8 @@
 .subckt vref_startup VDD VSS VBP VBPC VBN VBNC
 
 * pull the dead PMOS lines down
-xk1 VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* kick on VBP: about 15 uA at full gate drive, off leakage in pA at VGS = 0
+xk1 VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kick on VBP: about 10 uA at full gate drive, L = 3 lands VBP near its final value with g4 pre-biased; off leakage in pA
 xk2 VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * kick on VBPC: wakes the cascodes that VBN alone cannot reach
 

@@ -10,6 +10,18 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The sense copy never conducted.** A narrow pfet (W=1 L=12) on VBP stayed off, and an NMOS cascode above the sense diode starved the path, so the kick stayed at 0.6 V. Fix: a W=3 L=20 PMOS sense copy through the PMOS cascode only, with VBNC checked by a series nfet in the release path.
 
+## Start-up (`vref_startup`, with the generator)
+
+**VREF took 40.9 us to settle after a 10 us ramp (ss, 125 C; 36.7 us at tt).** The kick drove the copies for only about 0.5 us before the sense copy released it, so the 11 pF on MR's gate (g4, from M4 and MR) was still at 0.2 to 0.7 V. I0 then fell to 0.65 I0 and crept back with the loop's slow mode, a time constant of 9 to 11 us at every corner (g4 and VBP capacitance over a loop gain near 0.55). At -40 C the longer kick overcharged g4 and I0 came down from above instead. Fix: an nfet follower on VBPC pre-biases g4 during the ramp and turns off when the kick pulls VBPC down (VGS at most -0.14 V once running, fA off), and the VBP kick is lengthened to L = 3 so that it does not overdrive the copies at release. Worst settling is now 28.1 us (ff, -40 C) (`startup`).
+
+**Halving the generator mirror area alone made start-up slower (42.8 us).** A smaller VBP capacitance shortened the slow mode by 2 us, but it also shortened the kick, which released with g4 even lower. Fix: pre-bias g4 first (see above). A 1024 um^2 mirror with the pre-bias reaches 24.5 us, but raises sigma(I0) by 12 to 14% (200 samples), so the 1600 um^2 mirror is kept.
+
+**A weaker kick left VBP high for several microseconds.** With L = 6 to 16, or with a series diode to stop VBP near its final value, the kick released at 0.1 to 0.3 I0. At that current MR's gate is low, so the loop gain is low and the generator takes tens of microseconds to reach I0 (up to 79 us). Fix: keep a strong kick and pre-bias g4.
+
+**Pre-biasing M1's gate (node a) as well overcharged g4.** Once VBNC came up, the M2 branch pulled VBP below its final value, the copies ran at 5 uA, and g4 reached 1.1 V. Settling at -40 and 27 C was 31 to 33 us. Fix: pre-bias g4 only.
+
+**A 0.25 pF VBNC decoupling made settling erratic (up to 46.7 us).** The release came earlier, but the landing then moved from one corner to another. Fix: keep 1 pF on every bias line.
+
 ## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
 
 **VREF rose 0.3 mV/K with a narrow M33 and a strongly inverted pair.** The composite diode's PTAT term is about n VDS34, so with VDS34 of at least 0.15 V at -40 C it already cancelled most of the threshold slope. Fix: a wide M33 (W/L 12, weak to moderate inversion adds a CTAT term), a pair ratio of 2 and L2 = 1.
