@@ -7,6 +7,8 @@ c1 b 0 1n
 tran 5n 40u 0 5n
 let mv = v(b)
 let settle_from = 20u
+let settle_lo = 0.3
+let settle_hi = 1.2
 set figure = t_settle_us
 source benches/measure/settle.ctl
 .endc
