@@ -22,7 +22,7 @@ BUNTING-VREF is a resistorless, curvature-compensated voltage reference for the 
                                       +--- C_F 10 pF MIM --- VSS
 ```
 
-VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit current I0 (about 1 uA) follows mu T^2, so every overdrive and every triode drop biased from it is proportional to T and cancels the threshold's slope. Vcorr is zero between two breakpoints (near -10 C and 95 C at typical) and pulls the cold and hot ends of the first-order bowl down. The technique follows "A Resistorless Voltage Reference with High-order Temperature Curvature Compensation in 55 nm CMOS Process" (sections 2 to 3.2) and the piecewise-linear correction of "A new curvature-corrected CMOS bandgap voltage reference" (section 2).
+VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit current I0 (about 1 uA) follows mu T^2, so every overdrive and every triode drop biased from it is proportional to T and cancels the threshold's slope. Vcorr is zero between two breakpoints (near 4 C and 93 C at typical) and pulls the cold and hot ends of the first-order bowl down. The technique follows "A Resistorless Voltage Reference with High-order Temperature Curvature Compensation in 55 nm CMOS Process" (sections 2 to 3.2) and the piecewise-linear correction of "A new curvature-corrected CMOS bandgap voltage reference" (section 2).
 
 ## Pins
 
@@ -35,7 +35,30 @@ VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit curren
 
 ## Results
 
-RESULTS-TABLE
+The figures below are from `signoff run signoff/bunting_vref.toml` (the run that CI makes), on the schematic with estimated wire loads: the core is not drawn yet, so no figure is from an extracted layout. Worst means the worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.95 V, 125 C) and the supplies and temperatures that each row names.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 14.8 | ppm/C | tt | met, schematic |
+| drift at each corner, 1.7 and 1.95 V | at most 150 | 24.7 | ppm/C | ff_hot, 1.7 V | met, schematic |
+| PSRR at 10 kHz | at least 30 | 44.2 | dB | ss_cold | met, schematic |
+| 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.17 | mV | ss_cold | met, schematic |
+| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.73 | mV | tt | met, schematic |
+| start-up, 10 us ramp, settled within 1% | at most 40 | 28.2 | us | ss_cold, 125 C | met, schematic |
+| supply current, typical, 27 C | at most 16 | 12.98 | uA | tt | met, schematic |
+| VREF, typical | 740 to 900 | 823.4 | mV | tt | met, schematic |
+| VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 806.6 to 841.6 | mV | | met, schematic |
+| overshoot after a load-current step | at most 20 | 0 | % | every corner, -40 and 125 C | met, schematic |
+| model against extracted transistors | at most 3 | | mV | | not built (open) |
+| model bench failures / checks | 0 / at least 40 | | count | | not built (open) |
+| drift, typical (stretch) | at most 40 | 14.8 | ppm/C | tt | met, schematic |
+| line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 4.74 | mV/V | ss_cold | met, schematic |
+
+With the correction off (CCEN low) the same sweep gives 66.9 ppm/C, so the piecewise-linear correction removes about three quarters of the drift. The project's own rows (unit current, breakpoints, headroom, start-up kick, CCEN leakage) are in `docs/review.md`; the open items, with their figures, are in `signoff/pending`. Output noise from `.noise` at tt is 295 nV/sqrt(Hz) at 10 kHz and 80 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, schematic).
+
+![VREF against temperature at tt, 1.8 V, correction off and on](docs/drift_tt.png)
+
+The curve is drawn by `make plots` from `signoff sim ... drift --corner tt` (schematic).
 
 ## Tools
 

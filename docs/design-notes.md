@@ -44,6 +44,10 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The correction first bent the ends the wrong way.** The first cut raised VREF at both ends, but the first-order curve with the real generator is a bowl about 9 mV deep (ends high). Fix: the cold output sinks from VREF and the hot output sources into PA, both lowering VREF, with g_c = 10/36 and g_h = 1.5 and the hot break moved out to I_C = I0/5. Drift at tt fell from 66.9 to 26.2 ppm/C (`drift`).
 
+**The residue after the first correction left a 3.1 mV bowl between the breakpoints** (26.2 ppm/C at tt), because the cold break sat near -17 C and the hot one near 96 C. A fit of two linear pieces to the uncorrected curve put the best breaks near 5 C and 90 C with slopes of 0.15 and 0.2 mV/K. Fix: 5.5 J copies at the cold node (break at I_C = 5/11 I0), g_c = 12/36, and 3.775 J copies at the hot node (break at I_C = 0.205 I0). Drift at tt fell to 14.8 ppm/C (`drift`). The hot break is steep in its copy count, about 9 K per 0.1 copy, because its comparator subtracts two nearly equal currents, which is also why its mismatch sigma is 4.7 C.
+
+**The start-up fault produced an error, not a failing figure.** With the VBPC kick removed the alive check voided every run of the `startup` bench, so sign-off counted the planted fault as a crash and not as a catch. Fix: the settling measure takes a window for a valid final value, and a final VREF outside 0.7 to 0.95 V reads as not settled within the record.
+
 ## Benches and kit traps
 
 **A false CCEN-off current in the toggle transient.** Trapezoidal integration rang on the clamped gate node against the ideal VREF and PA sources. Fix: `method=gear` in that bench.
