@@ -34,34 +34,31 @@ btemp tsense 0 v=temper
 .control
 * sweep with the correction on, then off
 dc temp -40 125 5
+set p_on = $curplot
 alterparam ccen_on=0
 reset
 dc temp -40 125 5
+set p_off = $curplot
 
 * check the generator runs at every point of both sweeps
-foreach pl dc1 dc2
+foreach pl $p_on $p_off
   setplot $pl
-  let kick_max = vecmax(abs(v(xsu.kick)))
-  let sense_min = vecmin(v(xsu.sense))
-  if kick_max > 0.05
-    echo "Error: generator not running in $pl: kick gate up to $&kick_max V"
-  end
-  if sense_min < 0.25
-    echo "Error: generator not running in $pl: sense node down to $&sense_min V"
-  end
+  let run_kick = v(xsu.kick)
+  let run_sense = v(xsu.sense) - 0.25
+  source benches/measure/running.ctl
 end
 
-* read both correction currents against the I0 copy, correction on
-setplot dc1
-let t = v(tsense)
-let n = length(t)
-let i0 = i(vi0)
-let rc = -i(vvref)/i0
-let rh = i(vpa)/i0
-let icold_40_na = -i(vvref)[0]*1e9
-let ihot_125_na = i(vpa)[n-1]*1e9
-echo "icold_40_na = $&icold_40_na"
-echo "ihot_125_na = $&ihot_125_na"
+* read both correction currents at the ends of the range, correction on
+setplot $p_on
+let mt = v(tsense)
+let mv = -i(vvref)*1e9
+let at_x = -40
+set figure = icold_40_na
+source benches/measure/valueat.ctl
+let mv = i(vpa)*1e9
+let at_x = 125
+set figure = ihot_125_na
+source benches/measure/valueat.ctl
 
 * set the gains and breaks from design/vref_curv.spice (its device comments):
 * cold: node nc takes 5.5/3 J less 1 unit = 5.5/3 (I_C - 5/11 I0) into the 3-unit diode,
@@ -73,74 +70,39 @@ let g_ce = (12/36)*(5.5/3)
 let b = 1 - 3/3.775
 let g_he = 1.5*(3.775/3)
 
-* find the cold break: I_cold falls through 2 % of I0 (sweep step 5 K)
-let kc = -1
-let k = 0
-while k < n-1
-  if kc < 0
-    if rc[k] >= 0.02
-      if rc[k+1] < 0.02
-        let kc = k
-      end
-    end
-  end
-  let k = k + 1
-end
-if kc < 0
-  echo "Error: no cold breakpoint: I_cold never crosses 2 % of I0"
-else
-  if kc < 1
-    echo "Error: cold breakpoint within 5 K of -40 C: no room for its slope"
-  else
-    let f = (0.02 - rc[kc])/(rc[kc+1] - rc[kc])
-    let t_cold_c = t[kc] + f*(t[kc+1] - t[kc])
-    echo "t_cold_c = $&t_cold_c"
-    * take the chord over the 5 K beyond the crossing, where I_cold is linear in I_C
-    let r5 = rc[kc-1] + f*(rc[kc] - rc[kc-1])
-    let drdt = (0.02 - r5)/5
-    * divide by g_ce times I_C/I0 at the chord's middle, a + r/g_ce
-    let slope_cold_pct_k = 100*drdt/(g_ce*a + (0.02 + r5)/2)
-    echo "slope_cold_pct_k = $&slope_cold_pct_k"
-  end
-end
+* find the cold break: I_cold/I0 falls through 2 %
+let mv = -i(vvref)/i(vi0)
+let cross_at = 0.02
+let cross_dir = -1
+set figure = t_cold_c
+source benches/measure/crossing.ctl
+* take the chord over the 5 K beyond the break, where I_cold is linear in I_C,
+* and read it out as I_C/I0 = a + r/g_ce
+let chord_from = cross_t
+let chord_to = cross_t - 5
+let chord_base = a
+let chord_gain = g_ce
+set figure = slope_cold_pct_k
+source benches/measure/chordslope.ctl
 
-* find the hot break: I_hot rises through 2 % of I0
-let kh = -1
-let k = 0
-while k < n-1
-  if kh < 0
-    if rh[k] < 0.02
-      if rh[k+1] >= 0.02
-        let kh = k
-      end
-    end
-  end
-  let k = k + 1
-end
-if kh < 0
-  echo "Error: no hot breakpoint: I_hot never crosses 2 % of I0"
-else
-  if kh > n-3
-    echo "Error: hot breakpoint within 5 K of 125 C: no room for its slope"
-  else
-    let f = (0.02 - rh[kh])/(rh[kh+1] - rh[kh])
-    let t_hot_c = t[kh] + f*(t[kh+1] - t[kh])
-    echo "t_hot_c = $&t_hot_c"
-    let r5 = rh[kh+1] + f*(rh[kh+2] - rh[kh+1])
-    let drdt = (r5 - 0.02)/5
-    * divide by g_he times I_C/I0 at the chord's middle, b - r/g_he; sign: I_hot = -g_he dI_C
-    let slope_hot_pct_k = -100*drdt/(g_he*b - (0.02 + r5)/2)
-    echo "slope_hot_pct_k = $&slope_hot_pct_k"
-  end
-end
+* find the hot break: I_hot/I0 rises through 2 %
+let mv = i(vpa)/i(vi0)
+let cross_dir = 1
+set figure = t_hot_c
+source benches/measure/crossing.ctl
+* take the chord over the 5 K beyond it, read out as I_C/I0 = b - r/g_he
+let chord_from = cross_t
+let chord_to = cross_t + 5
+let chord_base = b
+let chord_gain = -g_he
+set figure = slope_hot_pct_k
+source benches/measure/chordslope.ctl
 
 * read the leakage with the correction off: largest of either current
-setplot dc2
-let off_max_na = 1e9*vecmax(abs(i(vvref)))
-let off_hot = 1e9*vecmax(abs(i(vpa)))
-if off_hot > off_max_na
-  let off_max_na = off_hot
-end
-echo "off_max_na = $&off_max_na"
+setplot $p_off
+let peak_a = i(vvref)*1e9
+let peak_b = i(vpa)*1e9
+set figure = off_max_na
+source benches/measure/peak.ctl
 .endc
 .end

@@ -27,84 +27,89 @@ btemp tsense 0 v=temper
 .save i(vvref) i(vpa) v(tsense) v(xsu.kick) v(xsu.sense)
 
 .control
+* gather every reading in one plot, as each analysis opens its own: both currents
+* on the transient 1 us before each edge and before the end, and at DC in the
+* same CCEN state; the kick and sense nodes of each run
+setplot new
+set p_all = $curplot
+let tg_tran = vector(12)
+let tg_dc = vector(12)
+let run_kick = vector(4)
+let run_sense = vector(4)
+let k = 0
+
 * run at both ends of the range, where one correction flows
-let toggle_err_na = 0
 foreach tset -40 125
   option temp=$tset
 
   * take DC values of both currents with CCEN high, then low
   alter vctl dc=1
   op
-  let dc_on_cold = -i(vvref)*1e9
-  let dc_on_hot = i(vpa)*1e9
-  let kick_op = abs(v(xsu.kick))
-  let sense_op = v(xsu.sense)
-  if kick_op > 0.05
-    echo "Error: generator not running at $tset C: kick gate at $&kick_op V"
-  end
-  if sense_op < 0.25
-    echo "Error: generator not running at $tset C: sense node at $&sense_op V"
-  end
-  set s_on_cold = $&dc_on_cold
-  set s_on_hot = $&dc_on_hot
+  set p_on = $curplot
   alter vctl dc=0
   op
-  let dc_off_cold = -i(vvref)*1e9
-  let dc_off_hot = i(vpa)*1e9
-  set s_off_cold = $&dc_off_cold
-  set s_off_hot = $&dc_off_hot
+  set p_off = $curplot
 
   * toggle CCEN; gear, as trapezoidal integration leaves a false step of tens of nA
   * in an ideal source's current after a fast edge
   option method=gear
   tran 100n 210u 0 500n
+  set p_tr = $curplot
   let kick_max = vecmax(abs(v(xsu.kick)))
   let sense_min = vecmin(v(xsu.sense))
-  if kick_max > 0.05
-    echo "Error: generator not running in the toggle at $tset C: kick gate up to $&kick_max V"
-  end
-  if sense_min < 0.25
-    echo "Error: generator not running in the toggle at $tset C: sense node down to $&sense_min V"
-  end
 
-  * read both currents 1 us before each edge and before the end, on a 100 ns grid
+  * put both currents on a 100 ns grid
   let icold = -i(vvref)*1e9
   let ihot = i(vpa)*1e9
   linearize icold ihot
+  set p_lin = $curplot
   if length(icold) < 2091
     echo "Error: toggle transient at $tset C stopped early"
   end
-  let c_off0 = icold[90]
-  let h_off0 = ihot[90]
-  let c_on = icold[1090]
-  let h_on = ihot[1090]
-  let c_off1 = icold[2090]
-  let h_off1 = ihot[2090]
 
-  * compare with DC, worst gap of both currents over the three phases
-  let gap = vector(6)
-  let gap[0] = abs(c_off0 - $s_off_cold)
-  let gap[1] = abs(h_off0 - $s_off_hot)
-  let gap[2] = abs(c_on - $s_on_cold)
-  let gap[3] = abs(h_on - $s_on_hot)
-  let gap[4] = abs(c_off1 - $s_off_cold)
-  let gap[5] = abs(h_off1 - $s_off_hot)
-  let worst = vecmax(gap)
-  if worst > toggle_err_na
-    let toggle_err_na = worst
-  end
+  * pair off, on, off on the transient (9, 109, 209 us) with DC off, on, off
+  setplot $p_all
+  let tg_tran[k] = {$p_lin}.icold[90]
+  let tg_tran[k+1] = {$p_lin}.ihot[90]
+  let tg_tran[k+2] = {$p_lin}.icold[1090]
+  let tg_tran[k+3] = {$p_lin}.ihot[1090]
+  let tg_tran[k+4] = {$p_lin}.icold[2090]
+  let tg_tran[k+5] = {$p_lin}.ihot[2090]
+  let tg_dc[k] = -{$p_off}.i(vvref)*1e9
+  let tg_dc[k+1] = {$p_off}.i(vpa)*1e9
+  let tg_dc[k+2] = -{$p_on}.i(vvref)*1e9
+  let tg_dc[k+3] = {$p_on}.i(vpa)*1e9
+  let tg_dc[k+4] = tg_dc[k]
+  let tg_dc[k+5] = tg_dc[k+1]
+  let run_kick[k/3] = abs({$p_on}.v(xsu.kick))
+  let run_sense[k/3] = {$p_on}.v(xsu.sense) - 0.25
+  let run_kick[k/3+1] = {$p_tr}.kick_max
+  let run_sense[k/3+1] = {$p_tr}.sense_min - 0.25
+
   * print the current that flows at this end, DC against transient
   if $tset < 0
-    let dc_on = $s_on_cold
+    let dc_on = tg_dc[k+2]
+    let tran_on = tg_tran[k+2]
     echo "icold_dc_40_na = $&dc_on"
-    echo "icold_tran_40_na = $&c_on"
+    echo "icold_tran_40_na = $&tran_on"
   else
-    let dc_on = $s_on_hot
+    let dc_on = tg_dc[k+3]
+    let tran_on = tg_tran[k+3]
     echo "ihot_dc_125_na = $&dc_on"
-    echo "ihot_tran_125_na = $&h_on"
+    echo "ihot_tran_125_na = $&tran_on"
   end
-  destroy all
+  let k = k + 6
 end
-echo "toggle_err_na = $&toggle_err_na"
+
+* check the generator ran at DC and through each toggle
+setplot $p_all
+source benches/measure/running.ctl
+
+* compare the transient with DC: worst gap of both currents over the three phases
+setplot $p_all
+let gap_a = tg_tran
+let gap_b = tg_dc
+set figure = toggle_err_na
+source benches/measure/worstgap.ctl
 .endc
 .end

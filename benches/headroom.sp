@@ -42,26 +42,27 @@ else
   echo "hot comparator idle, left out"
 end
 
-* find the worst margin over both lists
-let worst = 9
-set wname = none
+* read VDS - VDSAT of every listed device, nfets then pfets
+set mg_names = ( $nlist $plist )
+let nd = 0
+foreach d $mg_names
+  let nd = nd + 1
+end
+let mg = vector(nd)
+let k = 0
 foreach d $nlist
-  let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-  if mg < worst
-    let worst = mg
-    set wname = $d
-  end
+  let mg[k] = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+  let k = k + 1
 end
 foreach d $plist
-  let mg = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
-  if mg < worst
-    let worst = mg
-    set wname = $d
-  end
+  let mg[k] = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
+  let k = k + 1
 end
-let margin_mv = 1e3*worst
-echo "worst device: $wname"
-echo "margin_mv = $&margin_mv"
+
+* find the worst margin over both lists (sourcing a measure replaces the circuit:
+* every device reading comes first)
+set figure = margin_mv
+source benches/measure/margin.ctl
 
 * check the reference runs (last: sourcing the check replaces the circuit)
 let alive_vref = v(vref)

@@ -21,48 +21,35 @@ btemp tsense 0 v=temper
 .save i(vi0) v(tsense) v(xsu.kick) v(xsu.sense)
 
 .control
-* take I0 at the corner's temperature
+* take I0 at the corner's temperature, then sweep temperature
 op
+set p_op = $curplot
+dc temp -40 125 5
+set p_dc = $curplot
+
+* check the generator runs at the corner's temperature and at every point of the sweep
+setplot $p_op
+let run_kick = v(xsu.kick)
+let run_sense = v(xsu.sense) - 0.25
+source benches/measure/running.ctl
 let i0_ua = i(vi0)*1e6
-let kick_op = abs(v(xsu.kick))
-let sense_op = v(xsu.sense)
-if kick_op > 0.05
-  echo "Error: generator not running: kick gate at $&kick_op V"
-end
-if sense_op < 0.25
-  echo "Error: generator not running: sense node at $&sense_op V"
-end
 if i0_ua <= 0
   echo "Error: no unit current: I0 = $&i0_ua uA"
 end
 echo "i0_ua = $&i0_ua"
+setplot $p_dc
+let run_kick = v(xsu.kick)
+let run_sense = v(xsu.sense) - 0.25
+source benches/measure/running.ctl
 
-* sweep temperature and check the generator runs at every point
-dc temp -40 125 5
-let kick_max = vecmax(abs(v(xsu.kick)))
-let sense_min = vecmin(v(xsu.sense))
-let i0_min = vecmin(i(vi0))
-if kick_max > 0.05
-  echo "Error: generator not running over the sweep: kick gate up to $&kick_max V"
-end
-if sense_min < 0.25
-  echo "Error: generator not running over the sweep: sense node down to $&sense_min V"
-end
-if i0_min <= 0
-  echo "Error: no unit current over the sweep"
-else
-  * fit I0 = c T^x by least squares on the logs
-  let tk = v(tsense) + 273.15
-  let lnt = ln(tk)
-  let lni = ln(i(vi0))
-  let mx = mean(lnt)
-  let my = mean(lni)
-  let law_exp = (mean(lnt*lni) - mx*my)/(mean(lnt*lnt) - mx*mx)
-  echo "law_exp = $&law_exp"
-  * flatten by T^(2+ute), ute = -1.81 of the kit's nfet: worst gap from the mean
-  let nrm = i(vi0)/exp(0.19*lnt)
-  let flat_pct = 100*vecmax(abs(nrm/mean(nrm) - 1))
-  echo "flat_pct = $&flat_pct"
-end
+* fit I0 = c T^x by least squares on the logs
+let mt = v(tsense)
+let mv = i(vi0)
+set figure = law_exp
+source benches/measure/powerlaw.ctl
+* flatten by T^(2+ute), ute = -1.81 of the kit's nfet: worst gap from the mean
+let flat_exp = 0.19
+set figure = flat_pct
+source benches/measure/flatness.ctl
 .endc
 .end

@@ -1,0 +1,12 @@
+* bias generator running check
+.control
+* run_kick: start-up kick gate drive (V); run_sense: sense margin (V, above 0 while the sense copy conducts)
+let run_drive = vecmax(abs(run_kick))
+let run_margin = vecmin(run_sense)
+if run_drive > 0.05
+  echo "Error: generator not running: kick gate driven up to $&run_drive V"
+end
+if run_margin < 0
+  echo "Error: generator not running: sense node $&run_margin V below its threshold"
+end
+.endc

@@ -1,0 +1,14 @@
+crossing of a level the signal never reaches
+* expect error
+r1 a 0 1
+v1 a 0 0
+.control
+op
+compose mt start=-40 stop=125 step=5
+let mv = 1e-3*abs(mt - 40)
+let cross_at = 0.5
+let cross_dir = 1
+set figure = t_cross_c
+source benches/measure/crossing.ctl
+.endc
+.end

@@ -52,6 +52,8 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **A false CCEN-off current in the toggle transient.** Trapezoidal integration rang on the clamped gate node against the ideal VREF and PA sources. Fix: `method=gear` in that bench.
 
+**The toggle error read the rounding of its own DC values.** `curv_toggle` carried its DC currents from one analysis to the next as `$&` strings, which ngspice prints to 6 digits, so 193.456 nA held up to 0.0005 nA of rounding and the figure read 0.00025 nA at tt. Fix: the bench gathers every reading into one plot by plot-qualified names (`{$plot}.vector`) at full precision; the figure reads 1.4e-6 nA at tt.
+
 **Parameter names clash with the kit.** A deck `.param ln` or `wn` collides with names inside the model files (error "Undefined parameter swx_nrds"). Fix: longer names.
 
-**ngspice control language.** `lt` and `gt` are comparison operators, so a vector named `lt` breaks an expression, and `>` redirects output. A `source` of a measure script starts a new circuit, so every analysis of a deck runs before its first measure script.
+**ngspice control language.** `lt` and `gt` are comparison operators, so a vector named `lt` breaks an expression, and `>` redirects output. A `source` of a measure script starts a new circuit, so every analysis of a deck runs before its first measure script. `compose v values 0.3 -0.9` reads one value, -0.6: a negative value goes in parentheses.

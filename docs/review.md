@@ -11,7 +11,7 @@ The plan was reviewed twice by reading, before any circuit was drawn. Each findi
 | R3 | A kick on VBP alone leaves the cascode lines dead, the I0 copy stays at zero and the kick never releases; supply current alone looks alive | high | Kick on VBP and VBPC, release on a sense copy drawn through the PMOS cascode and gated by VBNC; every DC bench checks the VREF window, the kick gate at its rail and the sense diode above 0.25 V (a conducting sense copy, not a measured half of I0) | `startup` row at every corner and -40 / 27 / 125 C; `dip_restart` row (200 mV, 2 us dip); alive check in every whole-reference bench, with its own tests (`tests/cases/measure_alive_*`) | start-up 14.0 to 28.2 us (limit 40 us); VREF stays within 1% through the dip; with the VBPC kick removed (planted fault `kick_vbp_only`) the reference stays off and the `startup` row fails |
 | R4 | PMOS mirrors at VOV 0.2 V leave no headroom at 1.7 V, ss, -40 C, and none at the 1.65 V trough of the supply square wave | high | PMOS mirrors at VOV near 0.1 V (VSG at most 1.25 V), matching from area; both bias branches and the 1.65 V trough in the budget | `headroom` row (ss_cold, 1.65 V) | whole reference: 91.1 mV worst margin (limit 50 mV) |
 | R5 | The mismatch split left out the unit current; sigma(I0) of 2 to 3.5% gives 5 to 8 mV at VREF alone | medium | I0 in the split with its sensitivity (1.36 mV per 1%); large M1, MR, M4 and mirror devices | `vref` row `mismatch_sigma` (30 samples) and `igen` under 30 samples | sigma(VREF) 1.73 mV at tt (limit 8 mV); sigma(I0) 1.09% of I0, above its 1% allocation (listed in `signoff/pending`) |
-| R6 | CCEN low leaves the correction mirrors' gates floating, so the uncompensated curve is wrong and so is the sign read from it | medium | Pass gate in each output gate line, clamp of the output gate to its own rail, inverter inside the block | `curv` bench with CCEN low at -40 and 125 C; `curv_toggle` transient both ways | 0.27 nA at most with CCEN low; the toggle lands within 0.0005 nA of the DC values both ways; with the cold output's sign swapped (planted fault `cold_sign_swapped`) drift at tt reads 114.6 ppm/C and `drift_typ` fails |
+| R6 | CCEN low leaves the correction mirrors' gates floating, so the uncompensated curve is wrong and so is the sign read from it | medium | Pass gate in each output gate line, clamp of the output gate to its own rail, inverter inside the block | `curv` bench with CCEN low at -40 and 125 C; `curv_toggle` transient both ways | 0.27 nA at most with CCEN low; the toggle lands within 0.00001 nA of the DC values both ways; with the cold output's sign swapped (planted fault `cold_sign_swapped`) drift at tt reads 114.6 ppm/C and `drift_typ` fails |
 | R7 | A kick gate 150 mV below threshold still leaks about 2% of I0 at ff, 125 C (+4 mV at the hot end) | medium | Kick gate driven to its source once running | `kick_released` row in `startup` | kick gate within 1.46 mV of VSS at ff, 125 C, so its off current is in the pA range |
 
 ## Second review
