@@ -1,34 +1,17 @@
 vref_curv block on the real generator: breakpoints, ratio slopes, CCEN off
-* feed the three blocks through 1 ohm
-.param ccen_on=1
-vsup vsup 0 {vdd}
-rsup vsup vdd 1
-xsu vdd 0 vbp vbpc vbn vbnc vref_startup
-xig vdd 0 vbp vbpc vbn vbnc vref_igen
+.include benches/bias.inc
 xdut vdd 0 vbp vbpc vbn vbnc ccen vrefn pan vref_curv
-
-* load the bias lines as in the top: 1 pF MIM to each line's own rail
-xdbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbnc vbnc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold VREF and PA with ammeters: I_cold is sunk from VREF, I_hot sourced into PA
 vvref vrefn 0 0.82
 vpa pan 0 0.55
 xload 0 vrefn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.5 as=3.5 pd=25 ps=25
 
-* copy I0 out through one PU + PC unit into a 0.8 V ammeter
-xcu c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xcc c2 vbpc c1 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-vi0 c2 0 0.8
-
 * tie CCEN to the supply through a driver's resistance
+.param ccen_on=1
 ecc ccen_drive 0 vdd 0 {ccen_on}
 rcc ccen_drive ccen 1k
 
-* sense die temperature
-btemp tsense 0 v=temper
 .save i(vvref) i(vpa) i(vi0) v(tsense) v(xsu.kick) v(xsu.sense)
 
 .control

@@ -1,16 +1,6 @@
 vref_curv block on the real generator: CCEN toggled low, high, low at -40 and 125 C
-* feed the three blocks through 1 ohm
-vsup vsup 0 {vdd}
-rsup vsup vdd 1
-xsu vdd 0 vbp vbpc vbn vbnc vref_startup
-xig vdd 0 vbp vbpc vbn vbnc vref_igen
+.include benches/bias.inc
 xdut vdd 0 vbp vbpc vbn vbnc ccen vrefn pan vref_curv
-
-* load the bias lines as in the top: 1 pF MIM to each line's own rail
-xdbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbnc vbnc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold VREF and PA with ammeters: I_cold is sunk from VREF, I_hot sourced into PA
 vvref vrefn 0 0.82
@@ -22,8 +12,6 @@ vctl ctl 0 dc 0 pwl(0 0 10u 0 10.005u 1 110u 1 110.005u 0 210u 0)
 bcc ccs 0 v=v(vsup)*v(ctl)
 rccen ccs ccen 1k
 
-* sense die temperature
-btemp tsense 0 v=temper
 .save i(vvref) i(vpa) v(tsense) v(xsu.kick) v(xsu.sense)
 
 .control

@@ -4,7 +4,7 @@ BUNTING-VREF has no trim, so every error below reaches the output. The specifica
 
 ## Sensitivities
 
-VREF moves with the unit current as dVREF/dln(I0) = VDS34 + (VOV33 + dVGS)/2, about 1.4 mV per 1% of I0 (measured at tt, 27 C by stepping I0 by 1% in the core bench). A threshold offset of the CTAT device or of the PTAT pair moves VREF one for one. A conductance error of the triode device M34 moves VDS34 by the same relative amount, and VDS34 is about 0.2 V at 27 C.
+VREF moves with the unit current as dVREF/dln(I0) = VDS34 + (VOV33 + dVGS)/2, about 1.4 mV per 1% of I0 (schematic, tt, 27 C: a design-time bench of the CTAT and PTAT stages on an ideal bias stepped I0 by 1%; that bench is not kept in the repository). A threshold offset of the CTAT device or of the PTAT pair moves VREF one for one. A conductance error of the triode device M34 moves VDS34 by the same relative amount, and VDS34 is about 0.2 V at 27 C.
 
 ## Mismatch at typical, 1.8 V, 27 C
 
@@ -29,4 +29,4 @@ A 30-sample sigma reads within about 26% of the true value, so the measured tota
 | supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.17 mV pp worst, at ss_cold |
 | line regulation, 1.7 to 1.95 V | 2 mV/V | 4.74 mV/V worst, at ss_cold, from the pair's output conductance (PA follows VDD) |
 
-Figures are schematic. The drift, ripple, line and mismatch figures are from `signoff run signoff/bunting_vref.toml`; the drift over mismatch is from `signoff sim signoff/bunting_vref.toml drift --corner tt --samples 30`, and the sensitivity from the core bench used during design.
+Figures are schematic. The drift, ripple, line and mismatch figures are from `signoff run signoff/bunting_vref.toml`; the drift over mismatch is from `signoff sim signoff/bunting_vref.toml drift --corner tt --samples 30`, and the sensitivity and the stage shares from the design-time bench named above, which is not rerun.
