@@ -13,7 +13,7 @@ xdbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdbnc vbnc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * copy I0 out through one PU + PC unit into a 0.8 V ammeter
-xcu c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcu c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcc c2 vbpc c1 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vi0 c2 0 0.8
 

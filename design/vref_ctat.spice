@@ -1,8 +1,8 @@
 * vref_ctat: VG = VTH + VOV33 + VDS34, diode M33 on triode M34
 .subckt vref_ctat VDD VSS VBP VBPC VG
 * feed k_c = 2 unit currents
-XPU1 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit PU: one I0, 144 um^2 for 1% ratio
-XPU2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit PU: second I0 (k_c = 2)
+XPU1 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit: one I0, the generator's own unit (900 um^2)
+XPU2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit PU: second I0 (k_c = 2)
 XPC1 VG VBPC P1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit PC: holds PU at VSD 0.15-0.25 V
 XPC2 VG VBPC P2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit PC: cascode of the second copy
 * stack composite diode

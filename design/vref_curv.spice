@@ -2,7 +2,7 @@
 .subckt vref_curv VDD VSS VBP VBPC VBN VBNC CCEN VREF PA
 
 * hold the shunt gate one pfet VSG above VSS (8 diode units at I0)
-xpg1 pg1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit: feeds the pfet diode
+xpg1 pg1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit: feeds the pfet diode
 xpg2 g VBPC pg1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit: g free of VDD
 xpd1 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode unit 1 of 8, nwell on its source: weak inversion steepens I_C/I0
 xpd2 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode unit 2 of 8
@@ -19,7 +19,7 @@ xs2 s1 g s2 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 
 xs3 s2 g VSS VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ third segment of the long shunt
 
 * feed the shunt drain with c = 1 unit; surplus J = I0 - I_C
-xpf1 pf1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit above I_C at every corner
+xpf1 pf1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit above I_C at every corner
 xpf2 d VBPC pf1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
 
 * take J in a cascoded NMOS diode (3 units); d sits at its VGS
@@ -31,7 +31,7 @@ xj3 nj3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.
 xj3c d VBNC nj3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 
 * compare at the cold node: 5.5/3 J against 1 unit
-xpc1 pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit source
+xpc1 pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit source
 xpc2 nc VBPC pc1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
 xjc1 njc1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 5.5: cold break at I_C = 5/11 I0 (near 4 C at tt)
 xjc1c nc VBNC njc1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
@@ -50,7 +50,7 @@ xdc2 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=
 xdc3 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 3 of 3
 
 * compare at the hot node: 3.775/3 J against 1 unit
-xph1 ph1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I0 unit source
+xph1 ph1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit source
 xph2 nh VBPC ph1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
 xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.775: hot break at I_C = 0.205 I0 (near 93 C at tt)
 xjh1c nh VBNC njh1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode

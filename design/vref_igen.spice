@@ -2,51 +2,39 @@
 .subckt vref_igen VDD VSS VBP VBPC VBN VBNC
 
 * mirror branch A: PMOS copy into diode M1
-xpa1 a1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* mirror device: PU W/L at 1600 um^2, its mismatch sets 0.2 mV of VX
-xpa2 a VBPC a1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* PC unit: low VSG, keeps PU at VSD 0.15-0.25 V
-xna2 a VBNC a2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NC unit: holds M1 drain at the NU drain voltage
-xm1 a2 a VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* M1: W/L 6, weak to moderate inversion, 216 um^2 for 0.23 mV sigma
+xpa1 a1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit, the one unit of every VBP copy: 900 um^2, sigma(I0) 0.86% with the generator alone
+xpa2 a VBPC a1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit: low VSG, keeps PU at VSD 0.15-0.25 V
+xna2 a VBNC a2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: holds M1 drain at the NU drain voltage
+xm1 a2 a VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ M1: W/L 8, weak inversion keeps VX near PTAT (flatness 4.4-4.6% over corners), 288 um^2 for 0.2 mV sigma
 
 * diode branch B: M2 (K = 16 units) over triode MR
-xpb1 b1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* mirror diode at PU W/L, 1600 um^2, through the cascode (wide swing)
-xpb2 VBP VBPC b1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* PC unit: diode taken at its drain
-xnb2 VBP VBNC b2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NC unit: matches M2 drain to M1 drain
-xm2_1 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* M2 units: same as M1, K = 16 sets VX near 3.5 UT
-xm2_2 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_3 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_4 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_5 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_6 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_7 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_8 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_9 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_10 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_11 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_12 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_13 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_14 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_15 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm2_16 b2 a x VSS sky130_fd_pr__nfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmr1 x g4 r1 VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98
-* MR: three long units in series, 430 um^2, VX/VOV4 near 0.25 (triode)
+xpb1 b1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror reference: the same PU unit as every copy, so each copy carries I0 exactly; diode taken through the cascode (wide swing)
+xpb2 VBP VBPC b1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit: diode taken at its drain
+xnb2 VBP VBNC b2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: matches M2 drain to M1 drain
+xm2_1 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ M2 units: same as M1, K = 16 sets VX near 3.5 UT
+xm2_2 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_3 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_4 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_5 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_6 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_7 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_8 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_9 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_10 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_11 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_12 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_13 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_14 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_15 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2_16 b2 a x VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmr1 x g4 r1 VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ MR: three long units in series, 430 um^2, VX/VOV4 near 0.25 (triode)
 xmr2 r1 g4 r2 VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98
 xmr3 r2 g4 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * gate of MR: saturated diode M4 on its own I0 copy (m = 1)
-xp41 c1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* M4 copy at PU W/L, 1600 um^2: m = 1 to 0.3%
-xp42 g4 VBPC c1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* PC unit
-xm4_1 g4 g4 r41 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* M4: six long units in series, VOV4 near 0.45 V, 840 um^2
+xp41 c1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit: M4 runs at I0 (m = 1)
+xp42 g4 VBPC c1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit
+xm4_1 g4 g4 r41 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ M4: six long units in series, VOV4 near 0.45 V, 840 um^2
 xm4_2 r41 g4 r42 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm4_3 r42 g4 r43 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm4_4 r43 g4 r44 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -54,28 +42,19 @@ xm4_5 r44 g4 r45 VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xm4_6 r45 g4 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * pre-bias MR's gate while the lines are dead
-xpre VDD VBPC g4 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* follower on VBPC: g4 rises to VBPC - VT with the ramp, so the kick finds the 11 pF of M4 and MR charged; VGS at most -0.14 V once running, fA off
+xpre VDD VBPC g4 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower on VBPC: g4 rises to VBPC - VT with the ramp, so the kick finds the 11 pF of M4 and MR charged; VGS at most -0.14 V once running, fA off
 
 * VBN: NU diode through its cascode
-xpn1 n1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* PU unit
-xpn2 VBN VBPC n1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* PC unit
-xnn2 VBN VBNC n2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NC unit: NU drain as in every copy
-xnn1 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NU unit: the line's reference device
+xpn1 n1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit: VBN line at I0
+xpn2 VBN VBPC n1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit
+xnn2 VBN VBNC n2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: NU drain as in every copy
+xnn1 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NU unit: the line's reference device
 
 * VBNC: weak nfet diode on a half PMOS copy
-xpc1 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* half PU: I0/2, VSD near 1 V needs no cascode
-xnw VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode: VGS = VGS(NC) + 0.2 V at I0/2
+xpc1 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half PU: I0/2, VSD near 1 V needs no cascode
+xnw VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode: VGS = VGS(NC) + 0.2 V at I0/2
 
 * VBPC: weak pfet diode pulled by a half NMOS copy
-xpw VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode: VSG = VSG(PC) + 0.2 V at I0/2
-xnp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* half NU: low VDSAT, VBPC is the tightest node
+xpw VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode: VSG = VSG(PC) + 0.2 V at I0/2
+xnp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half NU: low VDSAT, VBPC is the tightest node
 .ends
