@@ -31,7 +31,7 @@ plots:
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install -q matplotlib
 	$(SIM) drift --corner tt
-	build/plotenv/bin/python scripts/plot_drift.py build/signoff/bunting_vref.sim.drift/spec/drift/tt docs/drift_tt.png
+	build/plotenv/bin/python scripts/plot_drift.py build/signoff/bunting_vref.sim.drift/spec/drift/tt doc/drift_tt.png
 
 clean:
 	rm -rf build spec

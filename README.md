@@ -54,9 +54,9 @@ The figures below are from `signoff run signoff/bunting_vref.toml` (the run that
 | drift, typical (stretch) | at most 40 | 14.8 | ppm/C | tt | met, schematic |
 | line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 4.74 | mV/V | ss_cold | met, schematic |
 
-With the correction off (CCEN low) the same sweep gives 66.9 ppm/C, so the piecewise-linear correction removes about three quarters of the drift. The project's own rows (unit current, breakpoints, headroom, start-up kick, CCEN leakage) are in `docs/review.md`; the open items, with their figures, are in `signoff/pending`. Output noise from `.noise` at tt is 295 nV/sqrt(Hz) at 10 kHz and 80 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, schematic).
+With the correction off (CCEN low) the same sweep gives 66.9 ppm/C, so the piecewise-linear correction removes about three quarters of the drift. The project's own rows (unit current, breakpoints, headroom, start-up kick, CCEN leakage) are in `doc/design_review.rst`; the open items, with their figures, are in `signoff/pending`. Output noise from `.noise` at tt is 295 nV/sqrt(Hz) at 10 kHz and 80 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, schematic).
 
-![VREF against temperature at tt, 1.8 V, correction off and on](docs/drift_tt.png)
+![VREF against temperature at tt, 1.8 V, correction off and on](doc/drift_tt.png)
 
 The curve is drawn by `make plots` from `signoff sim ... drift --corner tt` (schematic).
 
@@ -74,7 +74,7 @@ Run what CI runs (the short tests of the bench measurement scripts, then the who
 
     make test
 
-`make plots` redraws the drift curve in `docs/` (it installs matplotlib into a local environment).
+`make plots` redraws the drift curve in `doc/` (it installs matplotlib into a local environment).
 
 ## Layout of the repository
 
@@ -84,4 +84,4 @@ Run what CI runs (the short tests of the bench measurement scripts, then the who
 | `benches/` | plain ngspice decks, one a figure, and `benches/measure/` with the measure scripts they share |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | short tests of the measure scripts, with their inputs in `tests/cases/` |
-| `docs/` | error budget, design review, design notes |
+| `doc/` | error budget, design review, design notes |
