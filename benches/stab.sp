@@ -3,9 +3,8 @@ BUNTING-VREF output step response
 .include benches/dut.inc
 vsup vsup 0 {vdd}
 
-* inject a 20 nA step through 10 Mohm with a 10 ns edge
-vstep kick_src 0 pwl(0 0 2u 0 2.01u 0.2)
-rstep kick_src vref 10meg
+* inject a 20 nA current step with a 10 ns edge: no DC current before it, so the op is the unloaded reference
+istep 0 vref pwl(0 0 2u 0 2.01u 20n)
 .save v(vref) v(vdd) v(xdut.xstart.kick) v(xdut.xstart.sense)
 
 .control
@@ -22,5 +21,7 @@ let mv = v(vref)
 let step_at = 2u
 set figure = overshoot_pct
 source benches/measure/overshoot.ctl
+let step_mv = over_step * 1e3
+echo "step_mv = $&step_mv"
 .endc
 .end
