@@ -3,7 +3,7 @@
 CONFIG := signoff/bunting_vref.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test measure-tests signoff pending plots clean
+.PHONY: all run test measure-tests script-tests signoff pending crossings mismatch plots clean
 
 all: run
 
@@ -14,10 +14,14 @@ run:
 	$(SIM) iq --corner tt
 
 # everything CI runs
-test: measure-tests signoff pending
+test: measure-tests script-tests signoff pending
 
 measure-tests:
 	bash tests/measure.sh
+
+# the record scripts' own statistics
+script-tests:
+	python3 -m unittest discover -s tests/py -v
 
 signoff:
 	signoff run $(CONFIG)
@@ -25,6 +29,14 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md (outside CI)
+crossings:
+	python3 scripts/crossings.py
+
+# 300 samples of vref and 100 of drift at tt, recorded in doc/error-budget.md (outside CI)
+mismatch:
+	python3 scripts/mismatch.py
 
 # datasheet curves; installs matplotlib into a local environment
 plots:
