@@ -10,6 +10,10 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The sense copy never conducted.** A narrow pfet (W=1 L=12) on VBP stayed off, and an NMOS cascode above the sense diode starved the path, so the kick stayed at 0.6 V. Fix: a W=3 L=20 PMOS sense copy through the PMOS cascode only, with VBNC checked by a series nfet in the release path.
 
+**Every copy carried 6% more than I0.** The mirror reference was an 80/20 device while the copies were 24/6 units, and a 24/6 copy of an 80/20 diode does not carry the diode's current (different L, different channel-length modulation and short-channel terms): the copies ran 3.6 to 8.1% high over corners and temperature, and the pairs could not share a common-centroid row. Series-parallel composites of the small unit do not match a single large device either (2 to 9% low in an `igen` run). Fix: one PMOS unit, W=60 L=15 (900 um^2), for the mirror reference and every VBP copy; a copy then carries I0 to within 0.01% (`igen`, tt). Cost: the exact copies lowered the correction currents, so the curvature block was retuned, and the unit copy's own mismatch (0.75%) comes on top of the generator's (0.86%), so `unit_current_sigma` reads 1.13% (see `signoff/pending`).
+
+**Equal units exposed the temperature law.** With exact copies I0 / T^(2+ute) strayed 5.72% from its mean at tt (row limit 5%). Fix: M1 and the 16 M2 units widened from W=36 to W=48 (L=6), deeper in weak inversion: 4.38 to 4.57% at the five corners (`igen`).
+
 ## Start-up (`vref_startup`, with the generator)
 
 **VREF took 40.9 us to settle after a 10 us ramp (ss, 125 C; 36.7 us at tt).** The kick drove the copies for only about 0.5 us before the sense copy released it, so the 11 pF on MR's gate (g4, from M4 and MR) was still at 0.2 to 0.7 V. I0 then fell to 0.65 I0 and crept back with the loop's slow mode, a time constant of 9 to 11 us at every corner (g4 and VBP capacitance over a loop gain near 0.55). At -40 C the longer kick overcharged g4 and I0 came down from above instead. Fix: an nfet follower on VBPC pre-biases g4 during the ramp and turns off when the kick pulls VBPC down (VGS at most -0.14 V once running, fA off), and the VBP kick is lengthened to L = 3 so that it does not overdrive the copies at release. Worst settling is now 28.1 us (ff, -40 C) (`startup`).
