@@ -15,8 +15,8 @@ set n_igen = ( xigen.xna2 xigen.xm1 xigen.xnb2 xigen.xm2_1 xigen.xm2_2 xigen.xm2
 set p_igen = ( xigen.xpa1 xigen.xpa2 xigen.xpb1 xigen.xpb2 xigen.xp41 xigen.xp42 xigen.xpn1 xigen.xpn2 xigen.xpc1 xigen.xpw )
 set n_start = ( xstart.xs4 )
 set p_start = ( xstart.xs1 xstart.xs2 )
-set n_core = ( xctat.xm33a xctat.xm33b xptat.xma1 xptat.xma2 xptat.xmb1 xptat.xnt1 xptat.xnt2 )
-set p_core = ( xctat.xpu1 xctat.xpu2 xctat.xpc1 xctat.xpc2 xptat.xm39 xptat.xm39c xptat.xm40 xptat.xm40c )
+set n_core = ( xctat.xm33a xctat.xm33b xptat.xma1 xptat.xma2 xptat.xmb1 xptat.xnt1 xptat.xnt2 xptat.xmac xptat.xmbc xptat.xnb1 )
+set p_core = ( xctat.xpu1 xctat.xpu2 xctat.xpc1 xctat.xpc2 xptat.xm39 xptat.xm39c xptat.xm40 xptat.xm40c xptat.xpb )
 set n_curv = ( xcurv.xs1 xcurv.xj1 xcurv.xj1c xcurv.xj2 xcurv.xj2c xcurv.xj3 xcurv.xj3c )
 set p_curv = ( xcurv.xpg1 xcurv.xpg2 xcurv.xpd1 xcurv.xpd2 xcurv.xpd3 xcurv.xpd4 xcurv.xpd5 xcurv.xpd6 xcurv.xpd7 xcurv.xpd8 xcurv.xpf1 xcurv.xpf2 )
 * add each comparator only while its correction flows: the idle side of a comparator is meant to be in triode

@@ -36,6 +36,12 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **M34 drifted into saturation** with M33 at W/L 20 and a pair ratio of 3. Fix: M33 at W/L 12 and a pair ratio of 2, which leaves M34 about 10 mV inside triode at ss, -40 C.
 
+**Line regulation was 4.74 mV/V at ss_cold** (stretch limit 5, budget 2). PA is the PMOS diode node and follows VDD, so MA's VDS swung 0.25 V over the supply range; with gm/gds near 190 at ss, -40 C that is a 0.86 mV gate error. Fix: NMOS cascodes (one NC unit each) on both pair drains, so MB keeps MA's VDS; line regulation is now 0.28 to 0.44 mV/V at the five corners and PSRR at 10 kHz rose by about 10 dB (`line`, `psrr`).
+
+**VBNC cannot bias the pair's cascodes.** VBNC is set for the generator's NU drains near 0.2 V; at ss, -40 C it is 0.86 V, which puts the cascode's source only about 0.05 V above S and drives MA and MB into triode (margin -47 to -17 mV). Fix: a local bias, a long nfet diode (W=1, L=16 over L=20) on an I0/2 copy, whose rising overdrive offsets the falling threshold so VCAS stays at 0.93 to 1.07 V over corners and temperature; PA - S holds two VDSAT + 50 mV with 76 mV worst margin at ss, -40 C, 1.65 V (`headroom`).
+
+**Drift at ss_cold rose from 21.9 to 29.0 ppm/C with the cascodes.** Before them MA's VDS (0.26 to 0.31 V) differed from MB's (0.67 V), a systematic offset that happened to help the corrected curve at ss. Left as it is: the curvature block is retuned on the whole circuit.
+
 ## Curvature correction (`vref_curv`)
 
 **The shunt leaves saturation at 1.7 V, ss, -40 C** if its current is turned round by a PMOS mirror whose diode loads its drain (0.49 V available against about 0.60 V needed). Fix: a cascoded PMOS unit feeds the shunt's drain and the surplus J = I0 - I_C goes into an NMOS diode, so the drain sits near 0.6 V. The comparators then work on J: I_cold = (c - a) I0 - J and I_hot = J - (c - b) I0.
