@@ -30,5 +30,11 @@ let mt = v(tsense)
 let mv = v(vref)
 set figure = tc_ppm_off
 source benches/measure/drift.ctl
+
+* compare the corrected drift with the first-order one: the correction must not add drift
+let ratio_num = dc1.drift_tc
+let ratio_den = dc2.drift_tc
+set figure = tc_ratio
+source benches/measure/ratio.ctl
 .endc
 .end

@@ -1,4 +1,7 @@
 * vref_curv: piecewise-linear curvature correction from a CTAT shunt against I0 copies
+* The shunt current I_C = I_A + I_B: A is an nfet gated one pfet VSG above VSS (overdrive |VTP| - VTN,
+* up about 35% at sf), B an nfet gated one nfet VGS above an nfet reference (overdrive VGS of that diode,
+* down about 6% at sf). At a quarter A the n/p skew cancels in the sum; both fall about 1.2 %/K against I0.
 .subckt vref_curv VDD VSS VBP VBPC VBN VBNC CCEN VREF PA
 
 * hold the shunt gate one pfet VSG above VSS (8 diode units at I0)
@@ -13,10 +16,25 @@ xpd6 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48
 xpd7 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode unit 7 of 8
 xpd8 VSS VSS g g sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode unit 8 of 8
 
-* sink the CTAT shunt current I_C
-xs1 d g s1 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ 3 x L=20 in series: W=1.23 sets I_C near 0.5 I0 at 0 C, tt
-xs2 s1 g s2 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ second segment of the long shunt
-xs3 s2 g VSS VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ third segment of the long shunt
+* shunt A: sink I_A through an nfet held one pfet VSG above VSS (overdrive |VTP| - VTN)
+xs1 d g s1 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A: 5 x L=20 in series, W=0.47: I_A is a quarter of I_C, the share that cancels the n/p skew
+xs2 s1 g s2 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 2
+xs3 s2 g s3 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 3
+xs4 s3 g s4 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 4
+xs5 s4 g VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 5
+
+* shunt B reference: nfet diode dd on reference diode R, both fed one I0 unit
+xpr1 pr1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit: feeds the B reference
+xpr2 gb VBPC pr1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
+xdd1 gb gb rb VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ W/L 80, weak inversion: its VGS (0.5 V, -1.3 mV/K) is the threshold left in B's overdrive
+xr1 rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ R: cancels B's threshold (L=4 tracks the L=20 segments within 3 mV at every corner); W/L 50 keeps it in weak inversion
+
+* shunt B: sink I_B through the shunt's own segments, gate one VGS(dd) above R
+xt1 d gb t1 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B: 5 x W=1.23 L=20 in series, overdrive about 0.4 V: three quarters of I_C
+xt2 t1 gb t2 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B segment 2
+xt3 t2 gb t3 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B segment 3
+xt4 t3 gb t4 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B segment 4
+xt5 t4 gb VSS VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B segment 5
 
 * feed the shunt drain with c = 1 unit; surplus J = I0 - I_C
 xpf1 pf1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit above I_C at every corner
@@ -30,35 +48,33 @@ xj2c d VBNC nj2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 xj3 nj3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J diode unit 3 of 3
 xj3c d VBNC nj3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 
-* compare at the cold node: 5.5/3 J against 1 unit
+* compare at the cold node: 5/3 J against 1 unit
 xpc1 pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit source
 xpc2 nc VBPC pc1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xjc1 njc1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 5.5: cold break at I_C = 5/11 I0 (near 4 C at tt)
+xjc1 njc1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 5: cold break at I_C = 2/5 I0 (near 9 C at tt)
 xjc1c nc VBNC njc1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc2 njc2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 5.5
+xjc2 njc2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 5
 xjc2c nc VBNC njc2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc3 njc3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 5.5
+xjc3 njc3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 5
 xjc3c nc VBNC njc3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc4 njc4 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 4 of 5.5
+xjc4 njc4 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 4 of 5
 xjc4c nc VBNC njc4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc5 njc5 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 5 of 5.5
+xjc5 njc5 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 5 of 5
 xjc5c nc VBNC njc5 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjc6 njc6 d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ J copy 6 at half width
-xjc6c nc VBNC njc6 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xdc1 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 1 of 3
 xdc2 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 2 of 3
 xdc3 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 3 of 3
 
-* compare at the hot node: 3.775/3 J against 1 unit
+* compare at the hot node: 3.645/3 J against 1 unit
 xph1 ph1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit source
 xph2 nh VBPC ph1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.775: hot break at I_C = 0.205 I0 (near 93 C at tt)
+xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.645: hot break at I_C = 0.177 I0 (near 96 C at tt)
 xjh1c nh VBNC njh1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh2 njh2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 3.775
+xjh2 njh2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 3.645
 xjh2c nh VBNC njh2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh3 njh3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 3.775
+xjh3 njh3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 3.645
 xjh3c nh VBNC njh3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=12 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ J copy 4 at 0.775 width: the hot break moves about 9 K per 0.1 copy
+xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=12 ad=0.75 as=0.75 pd=5.74 ps=5.74 $ J copy 4 at 0.645 width: the hot break moves about 9 K per 0.1 copy
 xjh4c nh VBNC njh4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xdh1 nh nh VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_hot diode, one unit
 
@@ -77,8 +93,8 @@ xthp gh ccb nh VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xclh gh CCEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp: output gate to VDD when CCEN low
 
 * sink I_cold from VREF: the first-order curve is a bowl, so the cold end is pulled down
-xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ g_c = 12/36: about 0.15 mV/K below the cold break
+xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=6 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ g_c = 19/36: about 0.25 mV/K below the cold break
 
 * source I_hot into PA: pulls the hot end down
-xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.4 as=10.4 pd=72.6 ps=72.6 $ g_h = 1.5: about 0.2 mV/K above the hot break
+xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ g_h = 1: about 0.1 mV/K above the hot break
 .ends

@@ -27,6 +27,8 @@ for deck in tests/cases/measure_*.sp; do
     while read -r _ _ figure want tol; do
       got=$(sed -n "s/^$figure = \(.*\)$/\1/p" "$log" | tail -n 1)
       if [ -z "$got" ]; then ok=0; echo "  $name: $figure not printed"; continue; fi
+      # a figure that a bench lists in may_fail prints as failed where its measure found nothing
+      if [ "$want" = failed ]; then [ "$got" = failed ] || { ok=0; echo "  $name: $figure = $got, expected failed"; }; continue; fi
       if ! awk -v g="$got" -v w="$want" -v t="$tol" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(g == g + 0 && d <= t) }'; then
         ok=0; echo "  $name: $figure = $got, expected $want +- $tol"
       fi

@@ -1,0 +1,19 @@
+hot break missing: the current never reaches the level, so both figures print as failed
+* expect t_bp_c failed
+* expect slope_pct_k failed
+r1 a 0 1
+v1 a 0 0
+.control
+op
+compose mt start=-40 stop=125 step=5
+let mv = 0.0005*((mt - 90) + abs(mt - 90))/2
+let bp_at = 0.02
+let bp_dir = 1
+let bp_span = 5
+let bp_base = 0.2
+let bp_gain = -1.2
+set figure = t_bp_c
+set bp_figure = slope_pct_k
+source benches/measure/breakpoint.ctl
+.endc
+.end
