@@ -63,16 +63,18 @@ source benches/measure/valueat.ctl
 
 * set the gains and breaks from design/vref_curv.spice (its device comments):
 * cold: node nc takes 5/3 J less 1 unit = 5/3 (I_C - 2/5 I0) into the 3-unit diode,
-*   xoc1 mirrors it at g_c = 19/36, so I_cold = g_ce (I_C - a I0)
-* hot: node nh takes 3.645/3 J less 1 unit = 3.645/3 (b I0 - I_C) from the
-*   1-unit pfet diode, xoh1 mirrors it at g_h = 1, so I_hot = g_he (b I0 - I_C)
+*   xoc1 mirrors it at g_c = 13/36, so I_cold = g_c k_c (I_C - a I0)
+* hot: node nh takes 3.575/3 J less 1 unit = 3.575/3 (b I0 - I_C) from the
+*   1-unit pfet diode, xoh1 mirrors it at g_h = 62/24, so I_hot = g_h k_h (b I0 - I_C)
 let a = 1 - 3/5
-let g_ce = (19/36)*(5/3)
-let b = 1 - 3/3.645
-let g_he = 1*(3.645/3)
+let k_c = 5/3
+let g_c = 13/36
+let b = 1 - 3/3.6
+let k_h = 3.6/3
+let g_h = 50/24
 
 * find the cold break where I_cold/I0 falls through 2 %, and the ratio slope over
-* the 5 K beyond it, where I_cold is linear in I_C, read out as I_C/I0 = a + r/g_ce;
+* the 5 K beyond it, where I_cold is linear in I_C, read out as I_C/I0 = a + r/(g_c k_c);
 * a missing break prints both figures as failed (the bench's may_fail)
 setplot $p_on
 let mt = v(tsense)
@@ -81,13 +83,13 @@ let bp_at = 0.02
 let bp_dir = -1
 let bp_span = 5
 let bp_base = a
-let bp_gain = g_ce
+let bp_gain = g_c*k_c
 set figure = t_cold_c
 set bp_figure = slope_cold_pct_k
 source benches/measure/breakpoint.ctl
 
 * find the hot break where I_hot/I0 rises through 2 %, and the slope over the
-* 5 K beyond it, read out as I_C/I0 = b - r/g_he
+* 5 K beyond it, read out as I_C/I0 = b - r/(g_h k_h)
 setplot $p_on
 let mt = v(tsense)
 let mv = i(vpa)/i(vi0)
@@ -95,7 +97,7 @@ let bp_at = 0.02
 let bp_dir = 1
 let bp_span = 5
 let bp_base = b
-let bp_gain = -g_he
+let bp_gain = -g_h*k_h
 set figure = t_hot_c
 set bp_figure = slope_hot_pct_k
 source benches/measure/breakpoint.ctl

@@ -8,6 +8,6 @@ XPC2 VG VBPC P2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 * stack composite diode
 XM33A VG VG X VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ M33 half: W/L 12 in all, weak-moderate inversion for a steep CTAT VGS; 48 um^2 for 0.5 mV sigma
 XM33B VG VG X VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ M33 half: second unit for a centroid with M34
-XM34A X VG VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ M34 half: W/L 0.28 in all sets VDS34 0.165 V at -40 C, 0.20 V at 27 C; W trims the slope
-XM34B X VG VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ M34 half: 112 um^2 in all keeps conductance error under 0.5%
+XM34A X VG VSS VSS sky130_fd_pr__nfet_01v8 w=2.55 l=20 ad=0.74 as=0.74 pd=5.68 ps=5.68 $ M34 half: W/L 0.255 in all levels the first-order ends at tt (833.8 / 834.2 mV at -40 / 125 C, CCEN low); W trims the slope
+XM34B X VG VSS VSS sky130_fd_pr__nfet_01v8 w=2.55 l=20 ad=0.74 as=0.74 pd=5.68 ps=5.68 $ M34 half: 102 um^2 in all keeps conductance error near 0.5%
 .ends
