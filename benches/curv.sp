@@ -37,7 +37,7 @@ foreach pl $p_on $p_off
   setplot $pl
   let alive_vref = v(vref)
   let alive_kick = v(xsu.kick)
-  let alive_sense = v(xsu.sense) - 0.25
+  let alive_sense = v(xsu.sense) - 0.9
   source benches/measure/alive.ctl
 end
 

@@ -82,9 +82,9 @@ foreach tset -40 125
   let tg_dc[k+4] = tg_dc[k]
   let tg_dc[k+5] = tg_dc[k+1]
   let alive_kick[k/3] = abs({$p_on}.v(xsu.kick))
-  let alive_sense[k/3] = {$p_on}.v(xsu.sense) - 0.25
+  let alive_sense[k/3] = {$p_on}.v(xsu.sense) - 0.9
   let alive_kick[k/3+1] = {$p_tr}.kick_max
-  let alive_sense[k/3+1] = {$p_tr}.sense_min - 0.25
+  let alive_sense[k/3+1] = {$p_tr}.sense_min - 0.9
   let alive_vref[2*k/3] = {$p_on}.v(vref)
   let alive_vref[2*k/3+1] = {$p_off}.v(vref)
   let alive_vref[2*k/3+2] = {$p_tr}.vref_min

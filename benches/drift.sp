@@ -16,7 +16,7 @@ setplot dc1
 wrdata drift_on.dat v(tsense) v(vref)
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 source benches/measure/alive.ctl
 
 * measure both curves

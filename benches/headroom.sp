@@ -9,11 +9,11 @@ vsup vsup 0 1.65
 op
 
 * list the devices meant to be saturated; left out: the triode M34 units, MR and the
-* lower units of the M4 stack, the start-up kick, release and pull-up devices, the CCEN
+* lower units of the M4 stack, the start-up kick, mirror, pull-up and inverter devices, the CCEN
 * inverter, pass gates and clamps, the lower segments of the long shunt
-set n_igen = ( xigen.xna2 xigen.xm1 xigen.xnb2 xigen.xm2_1 xigen.xm2_2 xigen.xm2_3 xigen.xm2_4 xigen.xm2_5 xigen.xm2_6 xigen.xm2_7 xigen.xm2_8 xigen.xm2_9 xigen.xm2_10 xigen.xm2_11 xigen.xm2_12 xigen.xm2_13 xigen.xm2_14 xigen.xm2_15 xigen.xm2_16 xigen.xm4_1 xigen.xnn2 xigen.xnn1 xigen.xnw xigen.xnp )
-set p_igen = ( xigen.xpa1 xigen.xpa2 xigen.xpb1 xigen.xpb2 xigen.xp41 xigen.xp42 xigen.xpn1 xigen.xpn2 xigen.xpc1 xigen.xpw )
-set n_start = ( xstart.xs4 )
+set n_igen = ( xigen.xna2 xigen.xm1 xigen.xnb2 xigen.xm2_1 xigen.xm2_2 xigen.xm2_3 xigen.xm2_4 xigen.xm2_5 xigen.xm2_6 xigen.xm2_7 xigen.xm2_8 xigen.xm2_9 xigen.xm2_10 xigen.xm2_11 xigen.xm2_12 xigen.xm2_13 xigen.xm2_14 xigen.xm2_15 xigen.xm2_16 xigen.xm4_1 xigen.xnn2 xigen.xnn1 xigen.xnw xigen.xnpc xigen.xnp )
+set p_igen = ( xigen.xpa1 xigen.xpa2 xigen.xpb1 xigen.xpb2 xigen.xp41 xigen.xp42 xigen.xpn1 xigen.xpn2 xigen.xpc1 xigen.xpc2 xigen.xpw )
+set n_start = ( xstart.xs3 xstart.xs4 )
 set p_start = ( xstart.xs1 xstart.xs2 )
 set n_core = ( xctat.xm33a xctat.xm33b xptat.xma1 xptat.xma2 xptat.xmb1 xptat.xnt1 xptat.xnt2 xptat.xmac xptat.xmbc xptat.xnb1 )
 set p_core = ( xctat.xpu1 xctat.xpu2 xctat.xpc1 xctat.xpc2 xptat.xm39 xptat.xm39c xptat.xm40 xptat.xm40c xptat.xpb )
@@ -67,7 +67,7 @@ source benches/measure/margin.ctl
 * check the reference runs (last: sourcing the check replaces the circuit)
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 source benches/measure/alive.ctl
 .endc
 .end

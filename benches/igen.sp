@@ -13,7 +13,7 @@ set p_dc = $curplot
 * check the generator runs at the corner's temperature and at every point of the sweep
 setplot $p_op
 let run_kick = v(xsu.kick)
-let run_sense = v(xsu.sense) - 0.25
+let run_sense = v(xsu.sense) - 0.9
 source benches/measure/running.ctl
 let i0_ua = i(vi0)*1e6
 if i0_ua <= 0
@@ -23,7 +23,7 @@ echo "i0_ua = $&i0_ua"
 echo "i0_gen_ua = $&i0_gen_ua"
 setplot $p_dc
 let run_kick = v(xsu.kick)
-let run_sense = v(xsu.sense) - 0.25
+let run_sense = v(xsu.sense) - 0.9
 source benches/measure/running.ctl
 
 * fit I0 = c T^x by least squares on the logs

@@ -11,7 +11,7 @@ tran 20n 60u 0 50n
 let last = time ge 55u
 let alive_vref = v(vref) * last + 0.8 * (1 - last)
 let alive_kick = v(xdut.xstart.kick) * last
-let alive_sense = (v(xdut.xstart.sense) - 0.25) * last + 0.1 * (1 - last)
+let alive_sense = (v(xdut.xstart.sense) - 0.9) * last + 0.1 * (1 - last)
 source benches/measure/alive.ctl
 
 * average supply current, less the gate load's leakage

@@ -11,12 +11,12 @@ dc vsup 1.95 1.7 -0.05
 setplot op1
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 source benches/measure/alive.ctl
 setplot dc1
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 source benches/measure/alive.ctl
 let mv = v(vref)
 let ms = v(vdd)

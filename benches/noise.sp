@@ -7,7 +7,7 @@ vsup vsup 0 dc {vdd} ac 1
 op
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 noise v(vref) vsup dec 10 10 1meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -8,7 +8,7 @@ vsup vsup 0 dc {vdd} ac 1
 op
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 ac lin 1 10k 10k
 ac dec 10 10 100meg
 wrdata psrr.dat vdb(vref)

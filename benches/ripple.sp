@@ -8,7 +8,7 @@ vsup vsup 0 pulse({vdd-0.05} {vdd+0.05} 1u 1n 1n 49n 100n)
 op
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 tran 0.2n 6u 0 0.2n
 
 * peak-to-peak once the mean has settled

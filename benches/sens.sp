@@ -27,15 +27,15 @@ set p_hi = $curplot
 * every point must have the generator running and VREF in its window
 setplot $p_lo
 let run_kick = v(xsu.kick)
-let run_sense = v(xsu.sense) - 0.25
+let run_sense = v(xsu.sense) - 0.9
 source benches/measure/running.ctl
 setplot $p_hi
 let run_kick = v(xsu.kick)
-let run_sense = v(xsu.sense) - 0.25
+let run_sense = v(xsu.sense) - 0.9
 source benches/measure/running.ctl
 setplot $p_mid
 let run_kick = v(xsu.kick)
-let run_sense = v(xsu.sense) - 0.25
+let run_sense = v(xsu.sense) - 0.9
 source benches/measure/running.ctl
 
 * dVREF per 1% of I0 (mV), by the central difference

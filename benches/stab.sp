@@ -11,7 +11,7 @@ istep 0 vref pwl(0 0 2u 0 2.01u 20n)
 op
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
-let alive_sense = v(xdut.xstart.sense) - 0.25
+let alive_sense = v(xdut.xstart.sense) - 0.9
 tran 5n 14u 0 5n
 
 setplot op1

@@ -50,11 +50,13 @@ xpn2 VBN VBPC n1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 xnn2 VBN VBNC n2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: NU drain as in every copy
 xnn1 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NU unit: the line's reference device
 
-* VBNC: weak nfet diode on a half PMOS copy
-xpc1 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half PU: I0/2, VSD near 1 V needs no cascode
+* VBNC: weak nfet diode on a half PMOS copy drawn through the PMOS cascode
+xpc1 pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half PU: I0/2, 72 um^2 of gate on VBP
+xpc2 VBNC VBPC pc1 VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half PC unit: VBNC dies with VBPC, so no NMOS cascode runs while the PMOS cascodes are dead
 xnw VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode: VGS = VGS(NC) + 0.2 V at I0/2
 
 * VBPC: weak pfet diode pulled by a half NMOS copy
 xpw VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode: VSG = VSG(PC) + 0.2 V at I0/2
-xnp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half NU: low VDSAT, VBPC is the tightest node
+xnpc VBPC VBNC np1 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half NC unit: no VBN copy holds VBPC while VBNC is dead
+xnp np1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half NU: low VDSAT, VBPC is the tightest node
 .ends
