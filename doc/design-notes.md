@@ -26,6 +26,14 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **A 0.25 pF VBNC decoupling made settling erratic (up to 46.7 us).** The release came earlier, but the landing then moved from one corner to another. Fix: keep 1 pF on every bias line.
 
+**A second stable state: the kick could not arm while VBP was low and VBPC dead.** From VBP = 0, VBPC = VDD, VBN = 0 and the kick gate at 0 (`.ic` without `uic`) VREF stayed at 14 to 342 mV for 1 ms with the supply drawing 5.5 to 9.5 uA. The pull-up that armed the kick was gated by VBNC, which came from an uncascoded half copy that ran at full VSG while VBP was low; VBPC and VBN held each other dead. Fix: the kick is armed until an I0 copy drawn through PU, PC and NC wins a current comparison against a fixed pull-up (30 long PMOS units, gate at VSS, 12 to 29 nA); VBNC's half copy runs through a PC unit and VBPC's pull-down through an NC unit, so no cascode line is held alive by a copy while the other is dead; a 35 fF MIM from the comparison node to VDD arms the kick on every supply rise. From that state VREF now settles in 37 to 47 us (`restart`, row `restart_latched`).
+
+**The running check passed a dead reference.** At ss, -40 C the old 1/4 sense diode reached 0.25 V on leakage through the dead PC cascode, so only the VREF window caught the state above. Fix: `sense` is now a rail-level logic node (high only while the cascoded copy wins the comparison) and the benches require it above 0.9 V; `tests/cases/measure_*_sense_leak.sp` hold the old state's values and must fail on the sense check alone.
+
+**A brown-out to 1.0 V did not re-arm the kick.** VBNC kept its charge on its VSS decoupling, so the kick stayed off and the generator crept back at about 3 mV/us (80 to 91 us after the supply's return). With the new start-up the kick re-arms on the supply's rise, but at 27 C the copies still conduct at 1.0 V, so it is not re-armed there, MR's gate sags to about 0.66 V and the generator climbs back along its slow mode (`startup`, row `brownout_restart`, up to 59 us at ss_cold).
+
+**The generator's slow mode sets every restart time.** A 20 mV step on VBP decays with a time constant of about 14 us at ss_cold, 27 C: VBP carries about 50 pF of gate (the precision PMOS units) and MR's gate 11 pF. Forcing VBNC dead leaves M1's gate at VDD, so a current surge follows when VBNC returns and the kick never fires; the tail after it takes about 40 us (rows `restart_vbnc_dead`, `restart_latched`).
+
 ## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
 
 **VREF rose 0.3 mV/K with a narrow M33 and a strongly inverted pair.** The composite diode's PTAT term is about n VDS34, so with VDS34 of at least 0.15 V at -40 C it already cancelled most of the threshold slope. Fix: a wide M33 (W/L 12, weak to moderate inversion adds a CTAT term), a pair ratio of 2 and L2 = 1.
@@ -55,6 +63,12 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 **The correction first bent the ends the wrong way.** The first cut raised VREF at both ends, but the first-order curve with the real generator is a bowl about 9 mV deep (ends high). Fix: the cold output sinks from VREF and the hot output sources into PA, both lowering VREF, with g_c = 10/36 and g_h = 1.5 and the hot break moved out to I_C = I0/5. Drift at tt fell from 66.9 to 26.2 ppm/C (`drift`).
 
 **The residue after the first correction left a 3.1 mV bowl between the breakpoints** (26.2 ppm/C at tt), because the cold break sat near -17 C and the hot one near 96 C. A fit of two linear pieces to the uncorrected curve put the best breaks near 5 C and 90 C with slopes of 0.15 and 0.2 mV/K. Fix: 5.5 J copies at the cold node (break at I_C = 5/11 I0), g_c = 12/36, and 3.775 J copies at the hot node (break at I_C = 0.205 I0). Drift at tt fell to 14.8 ppm/C (`drift`). The hot break is steep in its copy count, about 9 K per 0.1 copy, because its comparator subtracts two nearly equal currents, which is also why its mismatch sigma is 4.7 C.
+
+**The correction doubled the drift at the skew corners.** The shunt's overdrive was one pfet VSG less one nfet threshold, which moves by about +-68 mV between sf and fs, and each breakpoint moved 0.45 to 0.5 K per mV: at fs the breaks sat at -25.6 and 58.5 C, at sf the hot one vanished, and drift with CCEN high was 100.5 (sf) and 84.5 ppm/C (fs) against 69.2 and 64.5 with CCEN low. A reference of the shunt's own type cannot by itself give a CTAT ratio (every I0 copy and the specific current follow mu T^2, so once the thresholds cancel the overdrive left is PTAT). Fix: the shunt is two halves in parallel. Half A keeps the pfet-VSG gate (overdrive |VTP| - VTN, up about 35% at sf); half B is gated one nfet VGS (a W/L 80 diode in weak inversion) above an nfet reference diode (W=200 L=4, which tracks the L=20 segments within 3 mV at every corner), so its threshold cancels and it falls about 6% at sf. With A at about a quarter of I_C the skew cancels: breakpoints move 0.006 K/mV (cold) and 0.011 K/mV (hot), and spread 2.5 C and 3.1 C over the five corners and both supplies (`curv`).
+
+**A reference built from the shunt's own L=20 segments killed the slope and the headroom.** At I0 those stacks run in strong inversion, so the reference's PTAT overdrive cancelled the CTAT drive and lifted B's gate to 1.6 V (ratio slope 0.00 %/K). Narrow W=0.42 segments did not track the reference at the skew corners (-35 / -16 / +4 mV at sf / tt / fs). Fix: the wide L=4 reference in weak inversion and B's segments at W=1.23.
+
+**Exact copies tilted the first-order curve.** With every copy at exactly I0 (6% less than before) VDS34 fell and the CCEN-low curve ran 823.0 mV at -40 C and 817.9 mV at 125 C, with 2.6 mV of fall between the breaks; drift at tt was 29 ppm/C. Fix: M34 at W=2.55 (was 2.8) levels the ends (833.8 and 834.2 mV), and a two-piece fit to the levelled curve set the gains: g_c = 13/36 (was 19/36), g_h = 50/24 (was 1) with the hot break at I_C = I0/6 (3.6 J copies). Drift at tt fell to 18.7 ppm/C and is 18.0 to 20.5 ppm/C at all five corners (`drift`). A later hot break with more gain reads 15.7 ppm/C at tt but puts the hot break at 100.8 C at fs, 0.2 C inside its window, so it was not taken.
 
 **The start-up fault produced an error, not a failing figure.** With the VBPC kick removed the alive check voided every run of the `startup` bench, so sign-off counted the planted fault as a crash and not as a catch. Fix: the settling measure takes a window for a valid final value, and a final VREF outside 0.7 to 0.95 V reads as not settled within the record.
 
