@@ -5,6 +5,7 @@
 xpa1 a1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit, the one unit of every VBP copy: 900 um^2, sigma(I0) 0.86% with the generator alone
 xpa2 a VBPC a1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit: low VSG, keeps PU at VSD 0.15-0.25 V
 xna2 a VBNC a2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: holds M1 drain at the NU drain voltage
+xab a a a2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass diode across NC: with VBNC dead, a stays near M1's own VGS instead of VDD, so M2 does not surge when VBNC returns; off while running, and what it passes still ends in M1
 xm1 a2 a VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ M1: W/L 8, weak inversion keeps VX near PTAT (flatness 4.4-4.6% over corners), 288 um^2 for 0.2 mV sigma
 
 * diode branch B: M2 (K = 16 units) over triode MR
@@ -48,6 +49,7 @@ xpre VDD VBPC g4 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xpn1 n1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PU unit: VBN line at I0
 xpn2 VBN VBPC n1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PC unit
 xnn2 VBN VBNC n2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NC unit: NU drain as in every copy
+xnbp VBN VBN n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass diode across NC: with VBNC dead, VBN stays near NU's own VGS; off while running
 xnn1 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NU unit: the line's reference device
 
 * VBNC: weak nfet diode on a half PMOS copy drawn through the PMOS cascode

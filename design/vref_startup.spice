@@ -11,8 +11,8 @@ xs2 s2 VBPC s1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xs3 s2 VBNC s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NC at the NC unit's density: no copy while VBNC is dead
 xs4 s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded diode, gate at the cascode's drain: needs only VDSAT under NC
 
-* current comparison: twice the copy against a fixed pull-up; releases once the copy passes 0.13 to 0.3 of its running value
-xr1 r1 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the diode, M = 2
+* current comparison: 0.7 of the copy against a fixed pull-up; releases once the copy passes 0.4 to 0.85 of its running value
+xr1 r1 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=2.1 ps=2.1 $ mirror of the diode, M = 0.7: a copy at a third of I0 (1.0 V brown-out at fs) still arms the kick; at M = 2 it released at 0.13 to 0.3 and the kick did not re-arm on a brown-out at 27 C
 xr2 cmp VBNC r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NC in the mirror too: with VBNC dead the diode's gate floats up, and this keeps it from releasing
 xu1 u1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up: thirty long units at full gate drive, 12 to 29 nA over corners and temperature (strong inversion: mobility and threshold cancel), needs no bias line
 xu2 u2 VSS u1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
