@@ -2,7 +2,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit was drawn. Each finding below was worked through a concrete failing case, the plan was changed, and a bench or run now covers it. Results are from schematic runs (``signoff sim`` on ``signoff/bunting_vref.toml``, or the sign-off run in CI where the row is a sign-off row); the layout is not drawn yet, so nothing here is extracted.
+The plan was reviewed twice by reading, before any circuit was drawn, and the landed schematic a third time, with the start-up states and the skew corners worked through it by a reviewer who had no part in its design. Each finding below was worked through a concrete failing case, the plan was changed, and a bench or run now covers it. Results are from schematic runs (``signoff sim`` on ``signoff/bunting_vref.toml``, or the sign-off run in CI where the row is a sign-off row); the layout is not drawn yet, so nothing here is extracted.
 
 First review
 ------------
@@ -22,43 +22,43 @@ First review
      - high
      - Shunt nfet gated one pfet VSG above VSS (eight diode units in weak inversion), never from a node the injections move; ratio slope at least 0.5 %/K
      - ``curv`` bench: ratio slopes and both breakpoints at tt, ss_cold, ff_hot and 1.7 / 1.95 V
-     - slope -1.04 to -1.09 %/K; breakpoints spread 12.0 C (cold) and 12.4 C (hot) over corners and supply; mismatch sigma at tt 2.0 C and 4.7 C (30 samples), so corners plus 3 sigma exceed 15 C (listed in ``signoff/pending``)
+     - Superseded by T4: slope -1.15 to -1.20 %/K; breakpoints spread 2.5 C (cold) and 3.1 C (hot) over five corners and both supplies; mismatch sigma at tt 1.26 C and 3.25 C (30 samples), so corners plus 3 sigma are 6.3 C and 12.9 C, within 15 C
    * - R2
      - MR gated from the pair's gate makes M2 and MR one composite device, so the loop has no defined current
      - high
      - MR gated from its own saturated diode M4 on an I0 copy
      - ``igen`` bench: I0 at tt, its temperature law
-     - I0 = 1.02 uA at tt; I0 / T^0.19 within 4.2% of its mean at every corner (fitted exponent 0.15)
+     - I0 = 0.939 uA at tt; I0 / T^0.19 within 4.37 to 4.56% of its mean at the five corners
    * - R3
      - A kick on VBP alone leaves the cascode lines dead, the I0 copy stays at zero and the kick never releases; supply current alone looks alive
      - high
      - Kick on VBP and VBPC, release on a sense copy drawn through the PMOS cascode and gated by VBNC; every DC bench checks the VREF window, the kick gate at its rail and the sense diode above 0.25 V (a conducting sense copy, not a measured half of I0)
      - ``startup`` row at every corner and -40 / 27 / 125 C; ``dip_restart`` row (200 mV, 2 us dip); alive check in every whole-reference bench, with its own tests (``tests/cases/measure_alive_*``)
-     - start-up 14.0 to 28.2 us (limit 40 us); VREF stays within 1% through the dip; with the VBPC kick removed (planted fault ``kick_vbp_only``) the reference stays off and the ``startup`` row fails
+     - Start-up 12.9 to 36.1 us (limit 40 us); the sense check now reads a rail-level node (T7); the dip row gave way to the brown-out row (T2); with the VBPC kick removed (planted fault ``kick_vbp_only``) the reference stays off and ``startup`` reads 80 us
    * - R4
      - PMOS mirrors at VOV 0.2 V leave no headroom at 1.7 V, ss, -40 C, and none at the 1.65 V trough of the supply square wave
      - high
      - PMOS mirrors at VOV near 0.1 V (VSG at most 1.25 V), matching from area; both bias branches and the 1.65 V trough in the budget
      - ``headroom`` row (ss_cold, 1.65 V)
-     - whole reference: 91.1 mV worst margin (limit 50 mV)
+     - Whole reference: 72.4 mV worst margin (limit 50 mV)
    * - R5
      - The mismatch split left out the unit current; sigma(I0) of 2 to 3.5% gives 5 to 8 mV at VREF alone
      - medium
      - I0 in the split with its sensitivity (1.36 mV per 1%); large M1, MR, M4 and mirror devices
      - ``vref`` row ``mismatch_sigma`` (30 samples) and ``igen`` under 30 samples
-     - sigma(VREF) 1.73 mV at tt (limit 8 mV); sigma(I0) 1.09% of I0, above its 1% allocation (listed in ``signoff/pending``)
+     - sigma(VREF) 1.72 mV at tt (limit 8 mV); sigma(I0) at a copy 1.25% of I0, above its 1% allocation (T3, listed in ``signoff/pending``)
    * - R6
      - CCEN low leaves the correction mirrors' gates floating, so the uncompensated curve is wrong and so is the sign read from it
      - medium
      - Pass gate in each output gate line, clamp of the output gate to its own rail, inverter inside the block
      - ``curv`` bench with CCEN low at -40 and 125 C; ``curv_toggle`` transient both ways
-     - 0.27 nA at most with CCEN low; the toggle lands within 0.00001 nA of the DC values both ways; with the cold output's sign swapped (planted fault ``cold_sign_swapped``) drift at tt reads 114.6 ppm/C and ``drift_typ`` fails
+     - 0.37 nA at most with CCEN low; the toggle lands within 2.2e-5 nA of the DC values both ways; with the cold output's sign swapped (planted fault ``cold_sign_swapped``) drift at tt reads 128.3 ppm/C and ``drift_typ`` fails
    * - R7
      - A kick gate 150 mV below threshold still leaks about 2% of I0 at ff, 125 C (+4 mV at the hot end)
      - medium
      - Kick gate driven to its source once running
      - ``kick_released`` row in ``startup``
-     - kick gate within 1.46 mV of VSS at ff, 125 C, so its off current is in the pA range
+     - Kick gate within 0.55 mV of VSS once running (ss_cold, -40 C, worst), so its off current is in the pA range
 
 Second review
 -------------
@@ -78,4 +78,68 @@ Second review
      - high
      - A cascoded PMOS unit feeds the shunt's drain; the surplus J = I0 - I_C enters an NMOS diode (W=4 L=12 units) that holds the drain near 0.6 V; the comparators work on copies of J
      - ``headroom`` bench at ss_cold, 1.65 V; ``curv`` at 1.7 and 1.95 V
-     - whole-reference worst margin 91.1 mV, with the curvature block inside it; breakpoints move under 0.1 C between 1.7 and 1.95 V
+     - Whole-reference worst margin 72.4 mV, with the curvature block inside it; breakpoints move under 0.05 C between 1.7 and 1.95 V
+
+Third review: start-up states, mirror units, skew corners
+----------------------------------------------------------
+
+The landed schematic was reviewed against the specification and the changed plan. Each case below was run on the schematic (``signoff sim`` decks, or transients from ``.ic`` on its nodes); the results are from ``signoff run signoff/bunting_vref.toml`` at the five corners tt, ss_cold, ff_hot, sf and fs, unless the row says otherwise.
+
+.. list-table:: Third review
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result today (schematic)
+   * - T1
+     - From VBP = 0, VBPC = VDD, VBN = 0 and the kick gate at 0 (``.ic``, no ``uic``) VREF stayed at 130 mV (tt), 342 mV (ss_cold) and 14 mV (ff_hot) after 1 ms with the kick released and 5.5 to 9.5 uA drawn: a second stable state. The pull-up that armed the kick hung on VBNC, held by an uncascoded copy; nothing pulled VBPC down
+     - high
+     - The kick stays armed until an I0 copy drawn through PU, PC and NC wins a current comparison against a fixed 12 to 29 nA pull-up; VBNC's copy runs through a PC unit and VBPC's pull-down through an NC unit; a 35 fF MIM arms the kick on each supply rise
+     - ``restart`` bench at five corners and -40 / 27 / 125 C: rows ``restart_vbp_dead``, ``restart_vbpc_dead``, ``restart_vbn_dead``, ``restart_vbnc_dead``, ``restart_vbpc_vbn_dead``, ``restart_latched``
+     - No second stable state is left. From that state VREF settles in 37.0 to 46.6 us, over 40 us at 27 and 125 C (``restart_latched``, open after three attempts); VBP, VBPC, VBN and VBPC with VBN dead: at most 38.4, 35.0, 8.4 and 35.1 us (met); VBNC dead: 35.6 to 41.9 us, over 40 at 125 C (``restart_vbnc_dead``, open after three attempts)
+   * - T2
+     - A brown-out to 1.0 V for 20 us left the kick off (VBNC kept its charge); VREF took 80 to 91 us after the supply's return to settle within 1%
+     - medium
+     - The new start-up re-arms on the supply's rise where the copies stop conducting at 1.0 V
+     - ``startup`` bench, row ``brownout_restart`` (settled within 40 us of the return), five corners, -40 / 27 / 125 C; the 200 mV dip row that never moved VREF is gone
+     - 16.9 to 37.3 us after the supply's return at the five corners (met)
+   * - T3
+     - The mirror reference was 80/20 and the copies 24/6, so every copy carried 3.6 to 8.1% more than I0 and no pair could share a common-centroid row
+     - medium
+     - One PMOS unit, W=60 L=15, for the reference and every VBP copy; M1 and M2 widened to W=48 so that I0's law holds with exact copies
+     - ``igen``: rows ``unit_current``, ``unit_current_law``, ``unit_current_sigma`` (copy included) and the stretch row ``unit_current_sigma_gen`` (generator alone)
+     - A copy carries I0 to within 0.01%; I0 0.939 uA at tt; law within 4.37 to 4.56% at the five corners (met); sigma at a copy 1.25% of I0 over 30 samples and 1.22% over 100 (open after two attempts); the generator alone 0.88% over 30 and 0.95% over 100
+   * - T4
+     - At sf and fs the breakpoints moved about 30 K (fs: -25.6 and 58.5 C; sf: no hot break) and drift with CCEN high was 100.5 and 84.5 ppm/C against 69.2 and 64.5 with CCEN low: the shunt's overdrive was ``|VTP| - VTN``
+     - high
+     - sf and fs added as corners; the shunt is a pfet-gated half (a quarter of I_C) in parallel with an nfet-gated half referred to an nfet diode, so the n/p skew cancels (0.006 and 0.011 K per mV)
+     - ``curv`` rows (breakpoints, ratio slopes, CCEN off) and ``drift`` rows ``drift_skew`` (sf, fs, at most 60 ppm/C) and ``correction_helps`` (CCEN-high drift over CCEN-low drift at most 1, every corner)
+     - Breakpoints 5.4 to 7.9 C and 96.5 to 99.6 C at the five corners and both supplies (0.006 and 0.011 K per mV of skew); drift with CCEN high 19.4 (sf) and 18.1 ppm/C (fs) against 74.6 and 69.1 with CCEN low; the ratio is at most 0.28 at every corner (met)
+   * - T5
+     - Line regulation 4.74 mV/V at ss_cold against the 5 mV/V stretch row and the 2 mV/V budget: PA follows VDD and moves MA's VDS by 0.25 V
+     - medium
+     - NMOS cascodes on both pair drains, gates on a local long-diode bias near 1.0 V at every corner
+     - ``line`` (stretch row ``line_regulation``) at five corners; ``headroom`` at ss_cold, 1.65 V
+     - 0.26 to 0.45 mV/V at the five corners; headroom 72.4 mV; PSRR at 10 kHz rose to 56.3 to 60.9 dB (met)
+   * - T6
+     - ``stab`` returned its step through 10 Mohm to 0 V (82 nA DC load, 3.7 mV on VREF); ``curv`` and ``curv_toggle`` held VREF and PA with ideal sources at 0.82 and 0.55 V while PA spans 0.48 to 1.01 V
+     - low
+     - A 20 nA current step with no DC part; the curvature benches load the block with the real CTAT and PTAT stages through 0 V ammeters and read the CCEN-off leakage before the breakpoints
+     - ``stab``, ``curv``, ``curv_toggle``
+     - ``stab``: 0% overshoot at every corner, -40 and 125 C, for a 0.8 to 1.1 mV step; ``curv``: CCEN-off current 0.37 nA and the breakpoints of T4 at every corner; ``curv_toggle``: within 2.2e-5 nA both ways (met)
+   * - T7
+     - The benches' running check passed a dead reference: at ss_cold the old sense diode read 0.287 V on leakage in the second stable state, above its 0.25 V threshold
+     - medium
+     - ``sense`` is a rail-level output of the new comparison, required above 0.9 V
+     - ``tests/cases/measure_alive_sense_leak.sp`` and ``measure_running_sense_leak.sp`` (the old state's values must fail on the sense check alone)
+     - both cases fail as they must (``tests/measure.sh``)
+   * - T8
+     - Traps for the fixes: start-up static current (76 nA at ff_hot against 0.1 uA), VBP's 50 pF of gate against a 10 uA kick, the pre-bias follower's margin at ff_hot; a same-type shunt reference loses the CTAT slope, and body effect of stacked segments
+     - low
+     - Checked while designing T1 and T4
+     - start-up static current from the ``iq`` and scratch runs; ``shunt_slope_cold`` and ``shunt_slope_hot`` at five corners; ``headroom``
+     - Start-up static current 73 to 80 nA at ff_hot (transients while designing T1; not a sign-off row); shunt ratio slopes -1.15 to -1.20 %/K at the five corners; headroom 72.4 mV at ss_cold, 1.65 V

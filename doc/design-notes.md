@@ -34,6 +34,10 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The generator's slow mode sets every restart time.** A 20 mV step on VBP decays with a time constant of about 14 us at ss_cold, 27 C: VBP carries about 50 pF of gate (the precision PMOS units) and MR's gate 11 pF. Forcing VBNC dead leaves M1's gate at VDD, so a current surge follows when VBNC returns and the kick never fires; the tail after it takes about 40 us (rows `restart_vbnc_dead`, `restart_latched`).
 
+**Holding MR's gate through the kick broke the operating point.** To hand g4 over within about 20 mV of its running value, a switch in M4's diode connection held g4 while the kick acted, with a delayed release, a power-up flag and a follower that lifted a low g4. It brought `brownout_restart` and `startup` within 40 us at every corner, but `op` then found a mid-point state (kick gate 0.53 V, hold half open, I0 at a third), so `igen` and `headroom` could not measure, and `restart_vbp_dead`, `restart_vbnc_dead` and `restart_latched` still missed at 125 C (40.0 to 41.8 us at ff_hot and sf). A held g4 that starts low also made a new lock-up at constant supply. Not kept.
+
+**The kick released too early to re-arm on a brown-out.** Comparing twice the copy against the pull-up released the kick once the copy reached 0.13 to 0.3 of its running value, so at 27 C, where the copies still conduct at 1.0 V, the kick was never re-armed and VREF took up to 59 us after the supply's return (ss_cold). Fix: the comparison takes 0.7 of the copy, which releases at 0.4 to 0.85 of its running value, and two bypass diodes across the generator's NMOS cascodes (node a to M1's drain, VBN to its NU drain; off while running, and what they pass still ends in the same device) keep a and VBN near their running values while VBNC is dead, so M2 does not surge when VBNC returns. `brownout_restart` is now 34.3 to 37.3 us at the five corners and `restart_vbnc_dead` 40.5 to 41.9 us (was 43.7 to 46.8); `restart_latched` stays at 45 to 46.6 us at 125 C, set by the generator's slow mode (`startup`, `restart`).
+
 ## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
 
 **VREF rose 0.3 mV/K with a narrow M33 and a strongly inverted pair.** The composite diode's PTAT term is about n VDS34, so with VDS34 of at least 0.15 V at -40 C it already cancelled most of the threshold slope. Fix: a wide M33 (W/L 12, weak to moderate inversion adds a CTAT term), a pair ratio of 2 and L2 = 1.
