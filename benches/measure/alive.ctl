@@ -1,7 +1,7 @@
 * reference running check
 .control
 * alive_vref: output (V); alive_kick: kick gate drive (V); alive_sense: sense margin (V): the start-up's
-* sense node less half the nominal supply, above 0 while twice the cascoded I0 copy outweighs its pull-up
+* sense node less half the nominal supply, above 0 while 0.7 of the cascoded I0 copy outweighs its pull-up
 let alive_low = vecmin(alive_vref)
 let alive_high = vecmax(alive_vref)
 let alive_drive = vecmax(abs(alive_kick))

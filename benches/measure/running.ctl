@@ -1,7 +1,7 @@
 * bias generator running check
 .control
 * run_kick: start-up kick gate drive (V); run_sense: sense margin (V): the start-up's sense node less
-* half the nominal supply, above 0 while twice the cascoded I0 copy outweighs its pull-up
+* half the nominal supply, above 0 while 0.7 of the cascoded I0 copy outweighs its pull-up
 let run_drive = vecmax(abs(run_kick))
 let run_margin = vecmin(run_sense)
 if run_drive > 0.05
