@@ -1,9 +1,12 @@
 # BUNTING-VREF
 
 CONFIG := signoff/bunting_vref.toml
+LAYOUT_CONFIG := signoff/bunting_vref_layout.toml
 SIM := signoff sim $(CONFIG)
+BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run test measure-tests script-tests signoff pending crossings mismatch plots clean
+.PHONY: all run layout test measure-tests script-tests signoff pending crossings mismatch plots clean
 
 all: run
 
@@ -13,8 +16,19 @@ run:
 	$(SIM) drift --corner tt
 	$(SIM) iq --corner tt
 
+# draw every block, then the top, into build/layout
+layout: build/layout/bunting_vref.gds
+
+build/layout/bunting_vref.gds: layout/bunting_vref.tcl $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
+	mkdir -p build/layout
+	cd build/layout && rm -f $*.mag && CELL=$* $(MAGIC) ../../layout/gds.tcl > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	@grep -q "Error" build/layout/$*.log && (grep Error build/layout/$*.log; exit 1) || true
+	test -s $@
+
 # everything CI runs
-test: measure-tests script-tests signoff pending
+test: measure-tests script-tests layout signoff pending
 
 measure-tests:
 	bash tests/measure.sh
@@ -24,6 +38,7 @@ script-tests:
 	python3 -m unittest discover -s tests/py -v
 
 signoff:
+	signoff run $(LAYOUT_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -44,6 +59,8 @@ plots:
 	build/plotenv/bin/pip install -q matplotlib
 	$(SIM) drift --corner tt
 	build/plotenv/bin/python scripts/plot_drift.py build/signoff/bunting_vref.sim.drift/spec/drift/tt doc/drift_tt.png
+	$(MAKE) layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bunting_vref.gds doc/layout.png
 
 clean:
 	rm -rf build spec
