@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 foreach b {vref_startup vref_igen vref_ctat vref_ptat vref_curv} { load $b }
 load bunting_vref
+set top_level 1
 
 # place a block or capacitor with its bounding box's lower-left corner at x y
 proc place {cell inst orient x y} {
@@ -14,6 +15,8 @@ proc place {cell inst orient x y} {
     select clear
     return $inst_bb($inst)
 }
+
+proc inst_box {inst} { global inst_bb; return $inst_bb($inst) }
 
 proc cellsize {cell} {
     load $cell
@@ -42,73 +45,71 @@ proc portxy {cell inst orient net} {
     return [list $x [expr {$y1 + $ly2 - [lindex $bb 1]}]]
 }
 
-# floor plan: the generator row below the global channel, ports up; the correction row
-# above it, flipped, ports down; the capacitors at the right end, against the channel
-set rowa {vref_igen xigen vref_ctat xctat vref_ptat xptat}
-set rowb {vref_startup xstart vref_curv xcurv}
+# floor plan: the generator and the CTAT stage below the channels, ports up; the correction,
+# the PTAT stage and the start-up above them, flipped, ports down; capacitors in the room left
+set rowa {vref_igen xigen vref_ctat xctat}
+set rowb {vref_curv xcurv vref_ptat xptat vref_startup xstart}
 set gap [um 4]
-set hmax 0
-foreach {cell inst} $rowa { set hmax [expr {max($hmax, [lindex [cellsize $cell] 1])}] }
+set ha 0
+foreach {cell inst} $rowa { set ha [expr {max($ha, [lindex [cellsize $cell] 1])}] }
+set hb 0
+foreach {cell inst} $rowb { set hb [expr {max($hb, [lindex [cellsize $cell] 1])}] }
 
-# row A, tops aligned under the channel
+# row A on the bottom edge
 set x 0
 foreach {cell inst} $rowa {
     lassign [cellsize $cell] w h
-    place $cell $inst n $x [expr {$hmax - $h}]
+    place $cell $inst n $x 0
     set x [expr {$x + $w + $gap}]
 }
 set xa $x
 
-# global channels: one for each row, joined by spines at the left end; VREF beside VSS
-set yc [expr {$hmax + $gap}]
-set yc [chan ga $yc {VDD VBP VBPC VBN VBNC VG PA VSS VREF}]
-set yc [chan gb [expr {$yc + [um 1]}] {VREF VSS PA CCEN VBNC VBN VBPC VBP VDD}]
-set yb [expr {$yc + $gap}]
+# channels, one for each row, joined by spines at the left end; VREF between VSS tracks
+set yc [expr {$ha + $gap}]
+set yc [chan ga $yc {VDD VBP VBPC VBN VBNC VG VSS VREF}]
+set yc [chan gb [expr {$yc + [um 1]}] {VREF VSS PA VG CCEN VBNC VBN VBPC VBP VDD}]
+set ygb [expr {$yc + $gap}]
+set ytop [expr {$ygb + $hb}]
 
-# row B, flipped
+# row B hangs from the top edge, flipped
 set x 0
 foreach {cell inst} $rowb {
     lassign [cellsize $cell] w h
-    place $cell $inst v $x $yb
+    place $cell $inst v $x [expr {$ytop - $h}]
     set x [expr {$x + $w + $gap}]
 }
-set xcap [expr {max($xa, $x)}]
+set xb $x
 
-# output filter and bias decoupling: plates on metal4 stubs into the channel
-set caps {
-    xcf1 29 VREF VSS a xcf2 29 VREF VSS a xcf3 29 VREF VSS a xdbp 22 VBP VDD a xdbpc 22 VBPC VDD a
-    xcf4 29 VREF VSS b xcf5 29 VREF VSS b xcf6 29 VREF VSS b xdbn 22 VBN VSS b xdbnc 22 VBNC VSS b
-}
-set xa $xcap
-set xb $xcap
-foreach {inst size topnet botnet row} $caps {
+# a capacitor (or a column of them) against a channel: top plate and bottom plate on metal4
+proc cap {inst w l ny chan topnet botnet x y side} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $size l $size
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l nx 1 ny $ny
     select cell $inst
-    lassign [select bbox] cx1 cy1 cx2 cy2
+    if {$side eq "b"} { upsidedown }
+    move to $x $y
+    lassign [select bbox] x1 y1 x2 y2
     select clear
-    set w [expr {$cx2 - $cx1}]
-    set h [expr {$cy2 - $cy1}]
-    if {$row eq "a"} {
-        select cell $inst
-        move to $xa [expr {$hmax - $h}]
-        set bb [select bbox]
-        select clear
-        lassign $bb x1 y1 x2 y2
-        stub $topnet ga [expr {$x1 + $w / 2}] [expr {$y2 - 200}]
-        stub $botnet ga [expr {$x2 - 52}] [expr {$y2 - 100}]
-        set xa [expr {$x2 + [um 2]}]
-    } else {
-        select cell $inst
-        upsidedown
-        move to $xb $yb
-        set bb [select bbox]
-        select clear
-        lassign $bb x1 y1 x2 y2
-        stub $topnet gb [expr {$x1 + $w / 2}] [expr {$y1 + 200}]
-        stub $botnet gb [expr {$x2 - 52}] [expr {$y1 + 100}]
-        set xb [expr {$x2 + [um 2]}]
-    }
+    set ytopplate [expr {$side eq "a" ? $y2 - 100 : $y1 + 100}]
+    set xtopplate [expr {($x1 + $x2) / 2 - 146}]
+    stub $topnet $chan $xtopplate $ytopplate
+    stub $botnet $chan [expr {$x2 - 52}] $ytopplate
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# output filter: a column of two at the end of each row, two more under the start-up
+lassign [cap xcf1 29 29 2 ga VREF VSS $xa 0 a] x1 y1 x2 y2
+lassign [cap xcf3 29 29 2 gb VREF VSS $xb $ygb b] x1 y1 x2 y2
+lassign [inst_box xstart] sx1 sy1 sx2 sy2
+set x [expr {$sx1 + [um 8]}]
+lassign [cap xcf5 29 29 1 gb VREF VSS $x $ygb b] x1 y1 x2 y2
+cap xcf6 29 29 1 gb VREF VSS [expr {$x2 + [um 1.5]}] $ygb b
+
+# bias decoupling above the CTAT stage
+lassign [inst_box xctat] cx1 cy1 cx2 cy2
+set x [expr {$cx1 + [um 8]}]
+foreach {inst top bot} {xdbp VBP VDD xdbpc VBPC VDD xdbn VBN VSS xdbnc VBNC VSS} {
+    lassign [cap $inst 30 16 1 ga $top $bot $x [expr {$ha - [um 16.4]}] a] x1 y1 x2 y2
+    set x [expr {$x2 + [um 1.2]}]
 }
 
 # block ports into the channel
@@ -120,17 +121,17 @@ set ports(vref_curv) {VDD VSS VBP VBPC VBN VBNC CCEN VREF PA}
 foreach {cell inst} $rowa {
     foreach net $ports($cell) {
         lassign [portxy $cell $inst n $net] px py
-        stub $net ga $px [expr {$py - 40}]
+        stub $net ga $px [expr {$py - 400}]
     }
 }
 foreach {cell inst} $rowb {
     foreach net $ports($cell) {
         lassign [portxy $cell $inst v $net] px py
-        stub $net gb $px [expr {$py + 40}]
+        stub $net gb $px [expr {$py + 400}]
     }
 }
 set k 0
-foreach net {VDD VBP VBPC VBN VBNC PA VSS VREF} { spine $net [expr {[um -2] - [incr k] * 200}] }
+foreach net {VDD VBP VBPC VBN VBNC VG VSS VREF} { spine $net [expr {[um -2] - [incr k] * 200}] }
 tracks
 
 # top ports and bias lines labelled on short metal3 ends left of the spines
@@ -147,5 +148,6 @@ foreach {net c} {VDD ga VSS ga VREF ga CCEN gb} {
     tag $net $c
     port make [incr k]
 }
-foreach net {VBP VBPC VBN VBNC VG PA} { tag $net ga }
+foreach net {VBP VBPC VBN VBNC VG} { tag $net ga }
+tag PA gb
 save bunting_vref

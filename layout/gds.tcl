@@ -1,5 +1,7 @@
 # Draw one cell and write its GDS
 source [file join [file dirname [info script]] $env(CELL).tcl]
-writeall force
+
+# leave a block's generated devices beside it for the top to read; the top rewrites none
+if {![info exists top_level]} { writeall force }
 gds write $env(CELL).gds
 quit -noprompt
