@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run layout test measure-tests script-tests signoff pending crossings mismatch plots clean
+.PHONY: all run layout headroom-schematic test measure-tests script-tests signoff pending crossings mismatch plots clean
 
 all: run
 
@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
 	test -s $@
 
 # everything CI runs
-test: measure-tests script-tests layout signoff pending
+test: measure-tests script-tests layout signoff headroom-schematic pending
 
 measure-tests:
 	bash tests/measure.sh
@@ -40,6 +40,11 @@ script-tests:
 signoff:
 	signoff run $(LAYOUT_CONFIG)
 	signoff run $(CONFIG)
+
+# stands in for the headroom row, whose VDSAT readings have device names only in the schematic
+headroom-schematic:
+	$(SIM) headroom --corner ss_cold --schematic --out build/headroom-schematic | tee build/headroom-schematic.log
+	grep -q "^row headroom, met on the schematic" build/headroom-schematic.log
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -9,11 +9,13 @@ xptat vdd 0 vbp vbpc vbn vbnc vg vref pa vref_ptat
 vvref vrefc vref 0
 vpa pac pa 0
 
-* load VREF as in the top: C_F 10 pF in four 35.2 um squares and a 1 pF gate
-xcf1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* load VREF as in the top: C_F 10.2 pF in six 29 um squares and a 1 pF gate
+xcf1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf5 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf6 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.5 as=3.5 pd=25 ps=25
 
 * tie CCEN to the supply through a driver's resistance
@@ -64,14 +66,14 @@ source benches/measure/valueat.ctl
 * set the gains and breaks from design/vref_curv.spice (its device comments):
 * cold: node nc takes 5/3 J less 1 unit = 5/3 (I_C - 2/5 I0) into the 3-unit diode,
 *   xoc1 mirrors it at g_c = 13/36, so I_cold = g_c k_c (I_C - a I0)
-* hot: node nh takes 3.575/3 J less 1 unit = 3.575/3 (b I0 - I_C) from the
-*   1-unit pfet diode, xoh1 mirrors it at g_h = 62/24, so I_hot = g_h k_h (b I0 - I_C)
+* hot: node nh takes 3.625/3 J less 1 unit = 3.625/3 (b I0 - I_C) from the
+*   1-unit pfet diode, xoh1 mirrors it at g_h = 36/24, so I_hot = g_h k_h (b I0 - I_C)
 let a = 1 - 3/5
 let k_c = 5/3
 let g_c = 13/36
-let b = 1 - 3/3.6
-let k_h = 3.6/3
-let g_h = 50/24
+let b = 1 - 3/3.625
+let k_h = 3.625/3
+let g_h = 36/24
 
 * find the cold break where I_cold/I0 falls through 2 %, and the ratio slope over
 * the 5 K beyond it, where I_cold is linear in I_C, read out as I_C/I0 = a + r/(g_c k_c);

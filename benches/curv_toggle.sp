@@ -9,11 +9,13 @@ xptat vdd 0 vbp vbpc vbn vbnc vg vref pa vref_ptat
 vvref vrefc vref 0
 vpa pac pa 0
 
-* load VREF as in the top: C_F 10 pF in four 35.2 um squares and a 1 pF gate
-xcf1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcf4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* load VREF as in the top: C_F 10.2 pF in six 29 um squares and a 1 pF gate
+xcf1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf5 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcf6 vref 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.5 as=3.5 pd=25 ps=25
 
 * drive CCEN from the supply through 1 kohm, 5 ns edges: low, high at 10 us, low at 110 us

@@ -6,7 +6,6 @@ vref_igen block: unit current I0 and its temperature law
 * take I0 at the corner's temperature, then sweep temperature
 op
 set p_op = $curplot
-let i0_gen_ua = abs(@m.xig.xpb1.msky130_fd_pr__pfet_01v8[id])*1e6
 dc temp -40 125 5
 set p_dc = $curplot
 
@@ -20,7 +19,6 @@ if i0_ua <= 0
   echo "Error: no unit current: I0 = $&i0_ua uA"
 end
 echo "i0_ua = $&i0_ua"
-echo "i0_gen_ua = $&i0_gen_ua"
 setplot $p_dc
 let run_kick = v(xsu.kick)
 let run_sense = v(xsu.sense) - 0.9

@@ -65,16 +65,16 @@ xdc1 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=
 xdc2 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 2 of 3
 xdc3 nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ I_cold diode unit 3 of 3
 
-* compare at the hot node: 3.6/3 J against 1 unit
+* compare at the hot node: 3.625/3 J against 1 unit
 xph1 ph1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit source
 xph2 nh VBPC ph1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.6: hot break at I_C = 1/6 I0 (97 C at tt)
+xjh1 njh1 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 1 of 3.625: hot break at I_C = 0.17 I0 (97 C at tt, extracted)
 xjh1c nh VBNC njh1 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xjh2 njh2 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 2 of 3.6
 xjh2c nh VBNC njh2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xjh3 njh3 d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ J copy 3 of 3.6
 xjh3c nh VBNC njh3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
-xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=12 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ J copy 4 at 0.6 width: the hot break moves about 9 K per 0.1 copy
+xjh4 njh4 d VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=12 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ J copy 4 at 0.625 width, set on the extracted block: the hot break moves about 9 K per 0.1 copy
 xjh4c nh VBNC njh4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode
 xdh1 nh nh VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_hot diode, one unit
 
@@ -96,5 +96,5 @@ xclh gh CCEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=6 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ g_c = 13/36: about 0.16 mV/K below the cold break, from a two-piece fit to the first-order curve at tt
 
 * source I_hot into PA: pulls the hot end down
-xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ g_h = 50/24: the hot end rises faster than the cold one, so its gain is higher
+xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ g_h = 36/24 in three 12 um fingers, as wide as the diode's: set on the extracted reference, whose first-order hot end rises 3 mV less at 125 C than the schematic's
 .ends

@@ -2,7 +2,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit was drawn, and the landed schematic a third time, with the start-up states and the skew corners worked through it by a reviewer who had no part in its design. Each finding below was worked through a concrete failing case, the plan was changed, and a bench or run now covers it. Results are from schematic runs (``signoff sim`` on ``signoff/bunting_vref.toml``, or the sign-off run in CI where the row is a sign-off row); the layout is not drawn yet, so nothing here is extracted.
+The plan was reviewed twice by reading, before any circuit was drawn, and the landed schematic a third time, with the start-up states and the skew corners worked through it by a reviewer who had no part in its design. Each finding below was worked through a concrete failing case, the plan was changed, and a bench or run now covers it. The results of the first three reviews are from schematic runs (``signoff sim`` on ``signoff/bunting_vref.toml``, or the sign-off run where the row is a sign-off row), made before the layout was drawn. The layout review at the end gives extracted figures.
 
 First review
 ------------
@@ -143,3 +143,73 @@ The landed schematic was reviewed against the specification and the changed plan
      - Checked while designing T1 and T4
      - start-up static current from the ``iq`` and scratch runs; ``shunt_slope_cold`` and ``shunt_slope_hot`` at five corners; ``headroom``
      - Start-up static current 73 to 80 nA at ff_hot (transients while designing T1; not a sign-off row); shunt ratio slopes -1.15 to -1.20 %/K at the five corners; headroom 72.4 mV at ss_cold, 1.65 V
+
+Layout review: the drawn and extracted reference
+------------------------------------------------
+
+The drawn reference was checked with ``signoff run signoff/bunting_vref_layout.toml`` (DRC, LVS, extraction, ``drawn_vref``) and every row of ``signoff/bunting_vref.toml`` was run again on the extracted netlist. Each finding below comes from those runs or from the drawing scripts' own checks; figures are extracted unless the row says otherwise.
+
+.. list-table:: Layout review
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result today (extracted)
+   * - L1
+     - The kit's MIM generator draws squares of at most 30 um, so C_F as four 35.2 um squares could not be drawn
+     - medium
+     - C_F as six 29 um squares (10.2 pF); decouplers reshaped to 30 x 16 um at the same capacitance within 1%
+     - LVS of ``bunting_vref`` (capacitors merged in parallel); ``psrr``, ``ripple``, ``stab``
+     - LVS matched; PSRR at 10 kHz at least 48.8 dB; square wave at most 0.47 mV; 0% overshoot (met)
+   * - L2
+     - With the correction tuned on the schematic, the extracted first-order curve ran 3.1 mV lower at 125 C, so the hot correction overshot: drift 23.9 ppm/C at tt, 31.0 at ff_hot, hot breakpoint 101.4 C at fs, 1.7 V (window 86 to 101)
+     - high
+     - Traced to VG by swapping one extracted block at a time into the schematic (generator -6.9 mV, CTAT stage +3.9 mV at 125 C): the drawn finger widths fall in other model bins. The hot output drawn in fingers as wide as its diode's, g_h = 36/24, and the fourth hot J copy 2.5 um wide, tuned on the extracted reference
+     - ``drift`` rows and the ``curv`` breakpoint rows at five corners and both supplies
+     - Drift 18.1 ppm/C at tt and 12.3 to 23.6 over the corners; breakpoints 6.2 to 8.9 C and 94.8 to 99.6 C (met)
+   * - L3
+     - The schematic's 20 fF wire-load estimates were low: the extracted bias lines carry 281 to 650 fF (VBP 650 fF, mostly to VDD over the PMOS rows), and VREF 620 fF, nearly all of it to VSS
+     - low
+     - Wire loads removed from the top once drawn; VREF runs between VSS tracks (4.5 fF to VDD)
+     - every whole-reference row on the extracted netlist
+     - Start-up at most 37.8 us and brown-out at most 37.9 us (met); restart with VBP dead 42.0 us at ff_hot, 125 C (open, 38.4 us on the schematic)
+   * - L4
+     - The headroom bench reads VDSAT by device name, and the extracted netlist renumbers its devices: the row cannot be read on the drawn reference
+     - medium
+     - The row stays open with a reason that starts with ``tool:``; ``make headroom-schematic`` runs the bench on the schematic in CI and requires it met
+     - ``headroom`` (schematic, ss_cold, 1.65 V)
+     - 72.4 mV on the schematic (met); open on the extracted netlist
+   * - L5
+     - The two planted circuit faults patched the schematic alone; with the top drawn, the faulty schematic no longer matched the layout, and sign-off counted both as errors, not catches
+     - medium
+     - Each circuit fault is planted in the schematic and in the drawn block alike, so LVS still matches, and its entry rebuilds the layout
+     - ``kick_vbp_only`` (``startup``), ``cold_sign_swapped`` (``drift_typ``)
+     - Both caught: start-up 80 us (not settled) at tt, -40 C; drift 131.0 ppm/C at tt
+   * - L6
+     - A slip in a drawn matched row (an MA unit's drain on DB) must not pass
+     - medium
+     - Planted layout fault ``pair_drain_swapped``, a patch to the PTAT stage's script
+     - ``lvs`` of the layout configuration
+     - Caught by LVS
+   * - L7
+     - Rebuilding the top alone broke every flipped block in DRC and LVS (823 poly-contact spacing errors), while a clean build passed: the top's session wrote back every cell it had read
+     - medium
+     - Only a block's session writes its generated devices; the top writes its own GDS alone
+     - ``make layout`` after a change to the top script, then the layout configuration's DRC and LVS
+     - DRC clean and LVS matched after rebuilding the top twice in a row
+   * - L8
+     - The drawing scripts' own metal3 check modelled a track as 0.4 um wide where 0.5 um is drawn, so two tracks of different nets sharing a level could end 0.29 um apart unrefused
+     - low
+     - The check takes the drawn width
+     - every block script, rebuilt with the corrected check
+     - No block refused; DRC clean
+   * - L9
+     - Area 83,750 um^2 against the plan's 0.025 mm^2
+     - low
+     - None: the devices alone take about 0.028 mm^2 (21,300 um^2 of gate and 7,000 um^2 of MIM); the blocks are 2.1 to 7.1 times their gate area, and the top leaves about a quarter of its box empty
+     - ``bunting_vref.area_um2`` in the layout run
+     - 83,750 um^2 (open against the plan's target, which is not a row of the specification)

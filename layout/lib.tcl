@@ -195,8 +195,8 @@ proc tracks {} {
         set y $track($key)
         rect metal3 [expr {[lindex $xs 0] - 50}] [expr {$y - 50}] \
             [expr {[lindex $xs end] + 50}] [expr {$y + 50}]
-        lappend seg3 [list [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 40}] \
-            [expr {$y - 40}] [expr {[lindex $xs end] + 40}] [expr {$y + 40}]]
+        lappend seg3 [list [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 50}] \
+            [expr {$y - 50}] [expr {[lindex $xs end] + 50}] [expr {$y + 50}]]
     }
     foreach {layer segs gap} [list metal2 $seg2 28 metal3 $seg3 60 metal4 $seg4 60] {
         set n [llength $segs]

@@ -148,7 +148,7 @@ set junits {xjc1 xjh1 xjc2 xjh4 xjc3 xj1 xj2 xj3 xjh2 xjc4 xjh3 xjc5}
 dummy dj1 nfet 4 12 1 $xj $yr2 c1 VSS
 set k 1
 foreach m $junits {
-    set w [expr {$m eq "xjh4" ? 2.4 : 4}]
+    set w [expr {$m eq "xjh4" ? 2.50 : 4}]
     mos $m nfet $w 12 1 [expr {$xj + $k * $jpitch}] $yr2
     sd $m c1 [list n[string range $m 1 end] VSS]
     incr k
@@ -217,9 +217,9 @@ foreach m {djc1 djc2} { gate $m c3 VSS }
 # place the hot output and its diode in a VDD well at the left, then R, then the pfet diodes
 set yb3 [expr {$y + 60}]
 set ynb [expr {$yb3 - 300}]
-mos xoh1 pfet 10 6 5 5900 $yb3
+mos xoh1 pfet 12 6 3 5900 $yb3
 mos xdh1 pfet 12 6 2 [expr {[right xoh1] + 60}] $yb3
-sdrail xoh1 VDD [expr {$ynb + 17}] {VDD - VDD - VDD -}
+sdrail xoh1 VDD [expr {$ynb + 17}] {VDD - VDD -}
 sdrail xdh1 VDD [expr {$ynb + 17}] {VDD - VDD}
 tapstrip n 5700 $ynb [expr {[right xdh1] + 200}] [expr {$ynb + 34}]
 rect nwell 5500 [expr {$ynb - 200}] [expr {[right xdh1] + 400}] [expr {$yb3 + 2662}]
@@ -246,7 +246,7 @@ set ypu [expr {$b3top + 150}]
 set y [chans c4 [expr {$b3top + 60}] {{nc gb rb d VSS} {gh nh} {PA g}}]
 gate xoh1 c4 gh
 gate xdh1 c4 nh
-sdx xoh1 c4 {- PA - PA - PA} up
+sdx xoh1 c4 {- PA - PA} up
 sdx xdh1 c4 {- nh -} up
 gate xr1 c4 rb
 foreach m $pds { gate $m c4 VSS }

@@ -33,7 +33,7 @@ def main():
         axes.plot(temps, volts, style, label=label)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF at tt, 1.8 V (schematic, signoff sim drift)", fontsize=10)
+    axes.set_title("VREF at tt, 1.8 V (extracted, signoff sim drift)", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

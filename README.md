@@ -35,50 +35,71 @@ VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit curren
 
 ## Results
 
-The figures below are from `signoff run signoff/bunting_vref.toml` (the run that CI makes) at the commit that carries this table, on the schematic with estimated wire loads: the core is not drawn yet, so no figure is from an extracted layout. Worst means the worst value over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C), ff_hot (ff, 1.95 V, 125 C), sf and fs (1.8 V, 27 C) and the supplies and temperatures that each row names.
+The figures below are from `signoff run signoff/bunting_vref.toml` (the run that CI makes) at the commit that carries this table, on the netlist extracted from the drawn layout (Magic, capacitance only) for every whole-reference row. Block rows (unit current, breakpoints, shunt slopes, CCEN) come from the same run on each block's extracted netlist. Worst means the worst value over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C), ff_hot (ff, 1.95 V, 125 C), sf and fs (1.8 V, 27 C) and the supplies and temperatures that each row names.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 18.7 | ppm/C | tt | met, schematic |
-| drift at each corner, 1.7 and 1.95 V | at most 150 | 20.5 | ppm/C | ff_hot, 1.95 V | met, schematic |
-| PSRR at 10 kHz | at least 30 | 56.3 | dB | ss_cold | met, schematic |
-| 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.12 | mV | ss_cold | met, schematic |
-| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.72 | mV | tt | met, schematic |
-| start-up, 10 us ramp, settled within 1% | at most 40 | 36.1 | us | sf, -40 C | met, schematic |
-| supply current, typical, 27 C | at most 16 | 13.7 | uA | tt | met, schematic |
-| VREF, typical | 740 to 900 | 826.7 | mV | tt | met, schematic |
-| VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 798.5 to 855.5 | mV | | met, schematic |
-| overshoot after a load-current step | at most 20 | 0 | % | every corner, -40 and 125 C | met, schematic |
+| drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 18.1 | ppm/C | tt | met, extracted |
+| drift at each corner, 1.7 and 1.95 V | at most 150 | 23.6 | ppm/C | ff_hot, 1.95 V | met, extracted |
+| PSRR at 10 kHz | at least 30 | 48.8 | dB | ss_cold | met, extracted |
+| 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.47 | mV | ff_hot | met, extracted |
+| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.88 | mV | tt | met, extracted |
+| start-up, 10 us ramp, settled within 1% | at most 40 | 37.8 | us | sf, -40 C | met, extracted |
+| supply current, typical, 27 C | at most 16 | 13.7 | uA | tt | met, extracted |
+| VREF, typical | 740 to 900 | 827.0 | mV | tt | met, extracted |
+| VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 797.8 to 855.5 | mV | | met, extracted |
+| overshoot after a load-current step | at most 20 | 0 | % | every corner, -40 and 125 C | met, extracted |
 | model against extracted transistors | at most 3 | | mV | | not built (open) |
 | model bench failures / checks | 0 / at least 40 | | count | | not built (open) |
-| drift, typical (stretch) | at most 40 | 18.7 | ppm/C | tt | met, schematic |
-| line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 0.45 | mV/V | ss_cold | met, schematic |
+| drift, typical (stretch) | at most 40 | 18.1 | ppm/C | tt | met, extracted |
+| line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 0.46 | mV/V | ss_cold | met, extracted |
+
+The drawn reference also passes `signoff run signoff/bunting_vref_layout.toml`: Magic DRC with the kit's full rules and KLayout DRC with no error, netgen LVS matched for the top and each block, extraction, the row `drawn_vref` (VREF 700 to 950 mV at -40, 27 and 125 C and 1.7 and 1.95 V at tt, ss_cold and ff_hot, extracted) and the planted layout fault (a PTAT pair unit's drain on the wrong net, caught by LVS). Its last line is SIGNOFF PASS.
 
 The project's own rows, from the same run:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| drift with CCEN high at the skew corners | at most 60 | 19.4 | ppm/C | sf | met, schematic |
-| drift with CCEN high over drift with CCEN low | at most 1 | 0.28 | ratio | ff_hot | met, schematic |
-| restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 37.3 | us | sf, 27 C | met, schematic |
-| restart from VBP, VBPC, VBN, or VBPC and VBN dead | at most 40 | 38.4 | us | ff_hot, 125 C (VBP) | met, schematic |
-| restart from VBNC dead | at most 40 | 41.9 | us | ff_hot, 125 C | open after three attempts |
-| restart from the former second stable state | at most 40 | 46.6 | us | ss_cold, 125 C | open after three attempts |
-| unit current sigma at a copy, 30 samples | at most 1 | 1.25 | % of I0 | tt | open after two attempts |
-| breakpoints (cold / hot), both supplies | -3 to 12 / 86 to 101 | 5.4 to 7.9 / 96.5 to 99.6 | C | | met, schematic |
-| worst saturation margin at 1.65 V | at least 50 | 72.4 | mV | ss_cold | met, schematic |
+| drift with CCEN high at the skew corners | at most 60 | 19.0 | ppm/C | sf | met, extracted |
+| drift with CCEN high over drift with CCEN low | at most 1 | 0.32 | ratio | ff_hot | met, extracted |
+| restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 37.9 | us | sf, 27 C | met, extracted |
+| restart from VBPC, VBN, or VBPC and VBN dead | at most 40 | 33.3 | us | ff_hot, 125 C (VBPC) | met, extracted |
+| restart from VBP dead | at most 40 | 42.0 | us | ff_hot, 125 C | open (38.4 on the schematic) |
+| restart from VBNC dead | at most 40 | 42.8 | us | ss_cold, 125 C | open after three attempts |
+| restart from the former second stable state | at most 40 | 49.0 | us | ss_cold, 125 C | open after three attempts |
+| unit current, typical | 0.7 to 1.3 | 0.91 | uA | tt | met, extracted |
+| unit current sigma at a copy, 30 samples | at most 1 | 1.28 | % of I0 | tt | open after two attempts |
+| breakpoints (cold / hot), both supplies | -3 to 12 / 86 to 101 | 6.2 to 8.9 / 94.8 to 99.6 | C | | met, extracted |
+| worst saturation margin at 1.65 V | at least 50 | 72.4 | mV | ss_cold | open (tool), met on the schematic |
 
-With the correction off (CCEN low) the same sweep gives 71.7 ppm/C at tt, so the piecewise-linear correction removes about three quarters of the drift, and it does so at every corner (ratio at most 0.28). The rest of the project's rows (unit current and its law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`) are in `doc/crossings.md`.
+With the correction off (CCEN low) the same sweep gives 69.4 ppm/C at tt, so the piecewise-linear correction removes about three quarters of the drift, and it does so at every corner (ratio at most 0.32). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, schematic), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
 
-Output noise from `.noise` at tt is 271 nV/sqrt(Hz) at 10 kHz and 76 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, schematic); 0.1 to 10 Hz is not simulated.
+Output noise from `.noise` at tt is 270 nV/sqrt(Hz) at 10 kHz and 75 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, extracted); 0.1 to 10 Hz is not simulated.
 
 ![VREF against temperature at tt, 1.8 V, correction off and on](doc/drift_tt.png)
 
-The curve is drawn by `make plots` from `signoff sim signoff/bunting_vref.toml drift --corner tt` (schematic).
+The curve is drawn by `make plots` from `signoff sim signoff/bunting_vref.toml drift --corner tt` (extracted).
+
+## Layout
+
+The reference is drawn in Magic from the kit's device generators by one Tcl script a block and one for the top (`layout/`), with the wiring written out in each script: every row takes its gates up and its sources and drains down on metal2 to metal3 tracks, and metal4 spines join the tracks and carry each block's ports to the channels of the top. The generator and the CTAT stage sit below the channels, the correction block, the PTAT stage and the start-up above them, flipped. Each block has a substrate ring on VSS, and each PMOS row a well with taps on VDD (the correction block's pfet diodes have their own well on their source). VREF runs between VSS tracks, away from VDD and the start-up. C_F (six 29 um MIM squares, 10.2 pF) and the four bias decouplers sit in the room left beside and above the blocks.
+
+| matched set | as drawn |
+|---|---|
+| PTAT pair MA (2 units), MB (1) | MA MB MA in one row, every source on the left, dummies at both ends |
+| generator M1, M2 (16 units) | one row of 17 equal units with M1 at the centre, dummies at both ends |
+| triode MR (3 in series), diode M4 (6 in series) | M4 M4 MR M4 MR M4 MR M4 M4, dummies at both ends |
+| CTAT M33 and M34 halves | M34 M33 M33 M34, dummies at both ends; the two I0 copies in a row above |
+| mirror units and cascodes | each block's I0 units in one row of equal three-finger units with dummies, the cascodes in a row of their own |
+| curvature J diode and copies | one row: cold and hot copies alternating on both sides of the three J units, dummies at both ends; the cascodes above in the same order |
+
+The area is 83,750 um^2 (487 x 172 um, `bunting_vref.area_um2` in the layout run) against the plan's 0.025 mm^2. The devices alone take about 0.028 mm^2 (21,300 um^2 of gate, most of it the eleven 900 um^2 I0 units, the generator's 4,900 um^2 M array and the correction block's 800 um^2 reference, and 7,000 um^2 of MIM), so the plan's figure could not be met with these sizes; the blocks are 2.1 to 7.1 times their gate area.
+
+![Layout of the reference](doc/layout.png)
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only; `make plots` adds matplotlib in a local environment). `signoff` runs every bench at the typical, slow-cold and fast-hot corners and at the two skew corners sf and fs, with fixed-seed mismatch where the specification asks for it, and holds each figure to the locked limits in `signoff/bunting_vref.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only; `make plots` adds matplotlib in a local environment). `signoff` runs every bench at the typical, slow-cold and fast-hot corners and at the two skew corners sf and fs, with fixed-seed mismatch where the specification asks for it, and holds each figure to the locked limits in `signoff/bunting_vref.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -86,21 +107,26 @@ Run the reference at typical (prints VREF, its drift over temperature and the su
 
     make
 
-Run what CI runs (the short tests of the bench measurement scripts and of the record scripts, then the whole `signoff run`, then the open items):
+Draw the layout (every block, then the top, into `build/layout/`):
+
+    make layout
+
+Run what CI runs (the short tests of the bench measurement scripts and of the record scripts, the layout, the whole `signoff run` of the layout configuration and of the reference, the schematic headroom check, then the open items):
 
     make test
 
 Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt, into `doc/error-budget.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`).
 
-`make plots` redraws the drift curve in `doc/` (it installs matplotlib into a local environment).
+`make plots` redraws the drift curve and the layout picture in `doc/` (it installs matplotlib into a local environment, and renders the GDS with KLayout's Python module, `$PYTHON_EXE`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block, and the top level `bunting_vref` |
+| `layout/` | one Magic Tcl script a block and one for the top, with the drawing helpers they share (`lib.tcl`) |
 | `benches/` | plain ngspice decks, one a figure, and `benches/measure/` with the measure scripts they share |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `signoff/` | the configurations of the reference and of its layout, the locked limits and the list of open items |
 | `tests/` | short tests of the measure scripts (inputs in `tests/cases/`), of the record scripts (`tests/py/`), and the planted faults (`tests/faults/`) |
 | `doc/` | error budget and mismatch record, design review, design notes, crossings |
-| `scripts/` | the record scripts behind `make mismatch`, `make crossings` and `make plots` |
+| `scripts/` | the record scripts behind `make mismatch`, `make crossings` and `make plots`, and the layout picture's renderer |

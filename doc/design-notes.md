@@ -76,6 +76,34 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The start-up fault produced an error, not a failing figure.** With the VBPC kick removed the alive check voided every run of the `startup` bench, so sign-off counted the planted fault as a crash and not as a catch. Fix: the settling measure takes a window for a valid final value, and a final VREF outside 0.7 to 0.95 V reads as not settled within the record.
 
+## Layout (`layout/`)
+
+**The kit's MIM generator stops at 30 um.** The schematic's C_F of four 35.2 um squares could not be drawn. Fix: six 29 um squares (10.2 pF), drawn as two generated columns of two and two single squares; the bias decouplers became 30 x 16 um (0.98 pF, within 1% of the 22 um squares) so that four fit in the 18.7 um left above the CTAT stage.
+
+**Latch-up spacing (LU.2, LU.3) failed in a 30 um tall PMOS row** with taps only above and below it. Fix: the I0 unit is three 20 um fingers (W = 60 in all), so no diffusion lies more than about 11 um from a tap strip, and every PMOS row has a tap strip on each side.
+
+**Track and pad notches on metal3.** Via pads 0.5 um wide on tracks 0.4 um wide left notches 0.15 um wide between neighbouring pads of one net. Fix: tracks as wide as the pads (0.5 um, 0.9 um pitch).
+
+**Tracks that belong to one net in two channels were left unjoined**, and LVS found the CTAT stage's P1 and P2 split in two. Fix: the drawing script refuses to finish while a net has tracks in several channels and no metal4 spine.
+
+**A channel shared by two rows shorted two nets on metal2.** When the upper row's dummy drains ran down to a VSS track below the lower row's gate track, the two metal2 drops crossed (PTAT stage, VG and VSS). Fix: in a shared channel the lower row's gate tracks are listed first and the upper row's source and drain tracks after them; the script checks every pair of metal2 drops of different nets against the spacing rule.
+
+**Same-net metal2 pads 0.09 um apart** in the generator's M array (units 0.3 um apart). Fix: a metal2 bridge joins the two pads.
+
+**A port stub ended 0.14 um short of a via pad on its spine**, and Magic found a metal4 notch at the start-up's ports. Fix: every stub at the top overlaps its block's spine by 2 um.
+
+**Labels on a via were moved to the via layer.** A top-level label drawn on a track where a spine's via sits became a via3 label. Fix: each top port and bias line gets a short metal3 end left of the spines, and its label is drawn there.
+
+**Rebuilding the top alone broke every flipped block in DRC and LVS** (823 poly-contact spacing errors, an LVS count mismatch), while a clean build passed. The top's session wrote back every cell it had read (`writeall force`), and the next top build read those copies. Fix: only a block's session writes its generated devices; the top writes its own GDS and nothing else.
+
+## Extracted reference
+
+**The drawn generator bends the first-order curve's hot end.** On the extracted reference, with the correction off, VREF at 125 C (tt) was 3.1 mV below the schematic's (830.8 against 833.8 mV) while the two agreed within 0.1 mV from -40 to 80 C, so the hot correction, tuned on the schematic, overshot: drift 23.9 ppm/C at tt and 31.0 at ff_hot, hot breakpoint 101.4 C at fs, 1.7 V (window 86 to 101 C). The node is VG: swapping one extracted block at a time into the schematic moved VG at 125 C by -6.9 mV for the generator and +3.9 mV for the CTAT stage, and by nothing for the PTAT stage and the start-up. The cause is not wiring (capacitance only, no DC effect) but the drawn fingers: the kit's models are binned by finger width, and the drawn units (I0 unit as three 20 um fingers, M1 and M2 as two 24 um fingers, the cascodes as 4 um fingers in the correction block) are not the single wide devices of the schematic. Fix, tuned on the extracted reference: the hot output xoh1 is three 12 um fingers, as wide as its diode's fingers (g_h = 36/24, was 50/24 in 10 um fingers), and the fourth hot J copy is 2.5 um wide (was 2.4), which puts the hot break back at 94.8 to 99.6 C. Drift on the extracted reference is 18.1 ppm/C at tt and at most 23.6 over the corners (`signoff sim signoff/bunting_vref.toml drift`, extracted).
+
+**The extracted bias lines carry 0.3 to 0.65 pF of wiring** (VBP 650 fF, mostly to VDD over the PMOS rows; VBPC 369, VBNC 318, VBN 281 fF), against the 20 fF estimated for the schematic. This is about 1% of VBP's 50 pF of gate, so it does not by itself explain why `restart_vbp_dead` went from 38.4 us (schematic) to 41.9 us at ff_hot, 125 C; the generator's slow mode, which sets the other two restart misses, also moves with the drawn fingers. The row is open with its extracted figure.
+
+**PSRR at 10 kHz fell from 56.3 dB (schematic) to 48.8 dB (extracted, ss_cold)**, and the 10 MHz square wave's ripple rose from 0.12 to 0.47 mV, both still far inside their limits. VREF couples only 4.5 fF to VDD (the rest of its 620 fF is to VSS), which is about -67 dB against C_F at any frequency, so the loss is in the drawn devices' low-frequency rejection, not in the wiring. It was not traced further.
+
 ## Benches and kit traps
 
 **A false CCEN-off current in the toggle transient.** Trapezoidal integration rang on the clamped gate node against the ideal VREF and PA sources. Fix: `method=gear` in that bench.
