@@ -23,8 +23,8 @@ build/layout/bunting_vref.gds: layout/bunting_vref.tcl $(BLOCKS:%=build/layout/%
 
 build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
 	mkdir -p build/layout
-	cd build/layout && rm -f $*.mag && CELL=$* $(MAGIC) ../../layout/gds.tcl > $*.log 2>&1 || (tail -20 $*.log; exit 1)
-	@grep -q "Error" build/layout/$*.log && (grep Error build/layout/$*.log; exit 1) || true
+	cd build/layout && rm -f $*.mag $*.gds && CELL=$* $(MAGIC) ../../layout/gds.tcl > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	@! grep "Error" build/layout/$*.log
 	test -s $@
 
 # everything CI runs

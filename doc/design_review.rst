@@ -111,7 +111,7 @@ The landed schematic was reviewed against the specification and the changed plan
      - The mirror reference was 80/20 and the copies 24/6, so every copy carried 3.6 to 8.1% more than I0 and no pair could share a common-centroid row
      - medium
      - One PMOS unit, W=60 L=15, for the reference and every VBP copy; M1 and M2 widened to W=48 so that I0's law holds with exact copies
-     - ``igen``: rows ``unit_current``, ``unit_current_law``, ``unit_current_sigma`` (copy included) and the stretch row ``unit_current_sigma_gen`` (generator alone)
+     - ``igen``: rows ``unit_current``, ``unit_current_law``, ``unit_current_sigma`` (copy included); the generator alone was read on the schematic by a stretch row that needed the reference device's name, removed once the generator was drawn
      - A copy carries I0 to within 0.01%; I0 0.939 uA at tt; law within 4.37 to 4.56% at the five corners (met); sigma at a copy 1.25% of I0 over 30 samples and 1.22% over 100 (open after two attempts); the generator alone 0.88% over 30 and 0.95% over 100
    * - T4
      - At sf and fs the breakpoints moved about 30 K (fs: -25.6 and 58.5 C; sf: no hot break) and drift with CCEN high was 100.5 and 84.5 ppm/C against 69.2 and 64.5 with CCEN low: the shunt's overdrive was ``|VTP| - VTN``
