@@ -19,12 +19,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# place a device with its bounding box's lower-left corner at x y
-proc mos {name kind w l nf x y} {
+# place a device with its bounding box's lower-left corner at x y, its gate contact on top
+# (or below the diffusion, with "bottom")
+proc mos {name kind w l nf x y {gate top}} {
     global dev
     box values $x $y $x $y
+    set top [expr {$gate eq "top"}]
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf \
-        guard 0 topc 1 botc 0 full_metal 1
+        guard 0 topc $top botc [expr {1 - $top}] full_metal 1
     select cell $name
     set bb [select bbox]
     select clear
@@ -51,13 +53,16 @@ proc strip {name i} {
     expr {[lindex $d 0] + 29 + $i * ([dict get $dev($name) l] + 58)}
 }
 
-# tracks: a channel's nets from the bottom up, 0.9 um apart
-proc chan {name ybase nets} {
+# tracks: a channel's levels from the bottom up, 0.9 um apart; a level given as a list
+# holds several nets side by side, whose spans must stay apart
+proc chan {name ybase levels} {
     global track span chantop
     set k 0
-    foreach n $nets {
-        set track($name,$n) [expr {$ybase + 90 + $k * 180}]
-        set span($name,$n) {}
+    foreach level $levels {
+        foreach n $level {
+            set track($name,$n) [expr {$ybase + 90 + $k * 180}]
+            set span($name,$n) {}
+        }
         incr k
     }
     set chantop($name) [expr {$ybase + $k * 180}]
@@ -106,17 +111,23 @@ proc gate {name chan net} {
     link $net $chan $x [expr {$yb + 44}]
 }
 
-# sources and drains: strip i goes down to the track of the i-th net given
-proc sd {name chan nets} {
+# sources and drains: strip i goes to the track of the i-th net given, from the foot of the
+# diffusion (or its head, with "up"); "-" leaves a strip alone, NET:CHAN sends it to another channel
+proc sd {name chan nets {dir down}} {
     global dev
-    set db [lindex [dict get $dev($name) diff] 1]
+    lassign [dict get $dev($name) diff] - db - dt
     set nf [dict get $dev($name) nf]
     if {[llength $nets] != $nf + 1} { error "$name has [expr {$nf + 1}] strips" }
+    set y [expr {$dir eq "up" ? $dt - 44 : $db + 44}]
     set i 0
     foreach n $nets {
-        set x [strip $name $i]
-        via via1 $x [expr {$db + 44}]
-        link $n $chan $x [expr {$db + 44}]
+        if {$n ne "-"} {
+            lassign [split $n :] n c
+            if {$c eq ""} { set c $chan }
+            set x [strip $name $i]
+            via via1 $x $y
+            link $n $c $x $y
+        }
         incr i
     }
 }
@@ -138,12 +149,19 @@ proc dummy {name kind w l nf x y schan rail} {
     return $r
 }
 
-# metal4 spine at x joining every track of a net, optionally up to ytop
-proc spine {net x {ytop ""}} {
+# metal4 spine at x joining every track of a net (or those in the channels named),
+# optionally up to ytop
+proc spine {net x {ytop ""} {chans ""}} {
     global track span seg4 spined
     set spined($net) 1
     set ys {}
-    foreach key [array names track *,$net] {
+    if {$chans eq ""} {
+        set keys [array names track *,$net]
+    } else {
+        set keys {}
+        foreach c $chans { ty $c $net; lappend keys $c,$net }
+    }
+    foreach key $keys {
         set y $track($key)
         lappend ys $y
         via via3 $x $y

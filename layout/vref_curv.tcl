@@ -7,39 +7,6 @@ set wrow [expr {2 * 3188 + 5 * 9304 + 6 * 60}]
 
 # Helpers that lib.tcl lacks
 
-# declare a channel whose tracks may each carry several nets whose spans stay apart
-proc chans {name ybase slots} {
-    global track span chantop
-    set k 0
-    foreach s $slots {
-        foreach n $s {
-            set track($name,$n) [expr {$ybase + 90 + $k * 180}]
-            set span($name,$n) {}
-        }
-        incr k
-    }
-    set chantop($name) [expr {$ybase + $k * 180}]
-    return $chantop($name)
-}
-
-# join a net's tracks in the named channels only, by a metal4 spine at x
-proc spinec {net x chans {ytop ""}} {
-    global span seg4 spined
-    set spined($net) 1
-    set ys {}
-    foreach c $chans {
-        set y [ty $c $net]
-        lappend ys $y
-        via via3 $x $y
-        lappend span($c,$net) $x
-    }
-    if {$ytop ne ""} { lappend ys $ytop }
-    set ys [lsort -integer $ys]
-    rect metal4 [expr {$x - 40}] [lindex $ys 0] [expr {$x + 40}] [lindex $ys end]
-    lappend seg4 [list $net [expr {$x - 52}] [expr {[lindex $ys 0] - 52}] \
-        [expr {$x + 52}] [expr {[lindex $ys end] + 52}]]
-}
-
 # run metal2 from x y0 to a via1 on the metal1 of a tap strip at ys
 proc drop {net x y0 ys} {
     global seg2
@@ -47,23 +14,6 @@ proc drop {net x y0 ys} {
     via via1 $x $ys
     lappend seg2 [list $net [expr {$x - 50}] [expr {min($y0, $ys) - 50}] \
         [expr {$x + 50}] [expr {max($y0, $ys) + 50}]]
-}
-
-# take strips to tracks from the foot (down) or the head (up) of the diffusion; "-" skips one
-proc sdx {name chan nets {dir down}} {
-    global dev
-    lassign [dict get $dev($name) diff] dx1 dy1 dx2 dy2
-    if {[llength $nets] != [dict get $dev($name) nf] + 1} { error "$name: strip count" }
-    set y [expr {$dir eq "up" ? $dy2 - 44 : $dy1 + 44}]
-    set i 0
-    foreach n $nets {
-        if {$n ne "-"} {
-            set x [strip $name $i]
-            via via1 $x $y
-            link $n $chan $x $y
-        }
-        incr i
-    }
 }
 
 # take strips straight onto a tap strip at ys, above or below the device
@@ -128,11 +78,11 @@ sdrail xs5 VSS 17 {- VSS}
 sdrail dsa VSS 17 {VSS VSS}
 
 # take the shunt gates up, and d from the midpoint, right under its spine
-set y [chans c1 [expr {$r1top + 60}] {{gb d g} {VREF nc nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4} {VSS}}]
+set y [chan c1 [expr {$r1top + 60}] {{gb d g} {VREF nc nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4} {VSS}}]
 foreach m {xt5 xt4 xt3 xt2 xt1} { gate $m c1 gb }
 foreach m {xs1 xs2 xs3 xs4 xs5} { gate $m c1 g }
 foreach m {dsb dsa} { gate $m c1 VSS }
-sdx xt1 c1 {- d} up
+sd xt1 c1 {- d} up
 
 # place the diode row: the cold output and its diodes at the left, then the J array between
 # dummies, cold and hot copies alternating on both sides of the three J units at the centre
@@ -157,7 +107,7 @@ dummy dj2 nfet 4 12 1 [expr {$xj + 13 * $jpitch}] $yr2 c1 VSS
 set r2top [top xoc1]
 
 # collect the diode gates from below, logic and cascode sources and drains from above
-set y [chans c2 [expr {$r2top + 60}] {{d gc gb} {nc} {VSS} {nh} {nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4 gh rb} {VDD ccb}}]
+set y [chan c2 [expr {$r2top + 60}] {{d gc gb} {nc} {VSS} {nh} {nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4 gh rb} {VDD ccb}}]
 gate xoc1 c2 gc
 foreach m {xdc1 xdc2 xdc3} { gate $m c2 nc }
 foreach m $junits { gate $m c2 d }
@@ -181,7 +131,7 @@ foreach m {xtcn xthn xclc} { set x [expr {[mos $m nfet 1 1 1 $x $yr3] + 100}] }
 # join the inverter's VDD to the clamp's on metal1, clear of the ccb track
 jump VDD xclh 1 xinp 0 0
 sd xclh c2 {gh VDD}
-sdx xinp c2 {- ccb}
+sd xinp c2 {- ccb}
 sd xthp c2 {gh nh}
 sd xtcp c2 {gc nc}
 sd xinn c2 {ccb VSS}
@@ -207,7 +157,7 @@ set r3top [expr {$yr3 + 914}]
 
 # run a substrate strip over the cascode row, under the tracks of c3
 set yp [expr {$r3top + 150}]
-set y [chans c3 [expr {$r3top + 60}] {{ccb gb} {VBNC} {VSS} {CCEN rb g}}]
+set y [chan c3 [expr {$r3top + 60}] {{ccb gb} {VBNC} {VSS} {CCEN rb g}}]
 foreach m {xclh xinp xinn xtcn xthn} { gate $m c3 CCEN }
 foreach m {xthp xtcp xclc} { gate $m c3 ccb }
 gate xdd1 c3 gb
@@ -243,11 +193,11 @@ set b3top [expr {$yb3 + 2614}]
 set ypu [expr {$b3top + 150}]
 
 # collect R row gates and output drains from below, cascode drains from above
-set y [chans c4 [expr {$b3top + 60}] {{nc gb rb d VSS} {gh nh} {PA g}}]
+set y [chan c4 [expr {$b3top + 60}] {{nc gb rb d VSS} {gh nh} {PA g}}]
 gate xoh1 c4 gh
 gate xdh1 c4 nh
-sdx xoh1 c4 {- PA - PA} up
-sdx xdh1 c4 {- nh -} up
+sd xoh1 c4 {- PA - PA} up
+sd xdh1 c4 {- nh -} up
 gate xr1 c4 rb
 foreach m $pds { gate $m c4 VSS }
 foreach m {dpd1 dpd2} { gate $m c4 g }
@@ -264,12 +214,12 @@ foreach m $casc xc [list [xu 0] [xu 1] [expr {[strip xt1 1] - 65}] [xu 3] [xu 4]
 mos dc1 pfet 2 1 6 3600 $yb4
 mos dc2 pfet 2 1 6 52300 $yb4
 set b4top [top xpc2]
-foreach m $casc dn {nc gb d nh g} { sdx $m c4 [list $dn - $dn - $dn - $dn] }
+foreach m $casc dn {nc gb d nh g} { sd $m c4 [list $dn - $dn - $dn - $dn] }
 
 # collect cascode gates and sources from below, I0 drains from above
-set y [chans c5 [expr {$b4top + 60}] {{VBPC} {pg1 pr1 pf1 pc1 ph1}}]
+set y [chan c5 [expr {$b4top + 60}] {{VBPC} {pg1 pr1 pf1 pc1 ph1}}]
 foreach m $casc { gate $m c5 VBPC }
-foreach m $casc p {pc1 pr1 pf1 ph1 pg1} { sdx $m c5 [list - $p - $p - $p -] up }
+foreach m $casc p {pc1 pr1 pf1 ph1 pg1} { sd $m c5 [list - $p - $p - $p -] up }
 
 # lay the well strip under the I0 row level with the pX track; tie the cascode dummies onto it
 set ynl [expr {$y - 107}]
@@ -283,7 +233,7 @@ set x [expr {[mos du1 pfet 20 15 1 $x $yt] + 60}]
 set units {xpc1 xpr1 xpf1 xph1 xpg1}
 foreach m $units p {pc1 pr1 pf1 ph1 pg1} {
     set x [expr {[mos $m pfet 20 15 3 $x $yt] + 60}]
-    sdx $m c5 [list - $p - $p]
+    sd $m c5 [list - $p - $p]
     sdrail $m VDD $ynm {VDD - VDD -}
 }
 set xe [mos du2 pfet 20 15 1 $x $yt]
@@ -292,7 +242,7 @@ set ynu [expr {[top xpc1] + 100}]
 foreach m {du1 du2} { gaterail $m VDD [expr {$ynu + 17}] }
 
 # take the I0 gates to a track level with the top well strip
-set y [chans c6 [expr {$ynu - 73}] {{VBP}}]
+set y [chan c6 [expr {$ynu - 73}] {{VBP}}]
 foreach m $units { gate $m c6 VBP }
 
 # draw the substrate ring and strips
@@ -320,27 +270,27 @@ foreach yv [list [expr {$ynu + 17}] [expr {$ynb + 17}]] {
 # raise the port spines at the left, in the order of the subcircuit line
 set order {VDD VSS VBP VBPC VBN VBNC CCEN VREF PA}
 proc px {n} { global order; expr {200 + [lsearch $order $n] * 200} }
-spinec VDD [px VDD] {c2} $ytop
-spinec VSS [px VSS] {c1 c2 c3} $ytop
-spinec VBP [px VBP] {c6} $ytop
-spinec VBPC [px VBPC] {c5} $ytop
-spinec VBNC [px VBNC] {c3} $ytop
-spinec CCEN [px CCEN] {c3} $ytop
-spinec VREF [px VREF] {c1} $ytop
-spinec PA [px PA] {c4} $ytop
+spine VDD [px VDD] $ytop {c2}
+spine VSS [px VSS] $ytop {c1 c2 c3}
+spine VBP [px VBP] $ytop {c6}
+spine VBPC [px VBPC] $ytop {c5}
+spine VBNC [px VBNC] $ytop {c3}
+spine CCEN [px CCEN] $ytop {c3}
+spine VREF [px VREF] $ytop {c1}
+spine PA [px PA] $ytop {c4}
 # give VBN, which reaches no device, a stub for its pin
 rect metal4 [expr {[px VBN] - 40}] [expr {$ytop - 400}] [expr {[px VBN] + 40}] $ytop
 # raise each internal spine from the cascode drain (or the strip) its net starts at
-spinec nc [strip xpc2 0] {c1 c2 c4}
-spinec gb [strip xpr2 0] {c1 c2 c3 c4}
-spinec d [strip xpf2 0] {c1 c2 c4}
-spinec nh [strip xph2 0] {c2 c4}
-spinec g [strip xpg2 0] {c1 c3 c4}
-spinec rb [strip xdd1 13] {c2 c3 c4}
-spinec gh [strip xclh 0] {c2 c4}
-spinec ccb [strip xinn 0] {c2 c3}
-spinec VSS [strip xpd2 1] {c3 c4}
-foreach m $junits { spinec n[string range $m 1 end] [strip ${m}c 1] {c1 c2} }
+spine nc [strip xpc2 0] "" {c1 c2 c4}
+spine gb [strip xpr2 0] "" {c1 c2 c3 c4}
+spine d [strip xpf2 0] "" {c1 c2 c4}
+spine nh [strip xph2 0] "" {c2 c4}
+spine g [strip xpg2 0] "" {c1 c3 c4}
+spine rb [strip xdd1 13] "" {c2 c3 c4}
+spine gh [strip xclh 0] "" {c2 c4}
+spine ccb [strip xinn 0] "" {c2 c3}
+spine VSS [strip xpd2 1] "" {c3 c4}
+foreach m $junits { spine n[string range $m 1 end] [strip ${m}c 1] "" {c1 c2} }
 
 # label the internal nets
 foreach {n c} {g c1 gb c1 d c1 nc c1 nh c2 gc c2 gh c2 ccb c2 rb c2 \

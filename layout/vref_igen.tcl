@@ -1,57 +1,6 @@
 # Unit-current generator layout
 source [file join [file dirname [info script]] lib.tcl]
 
-# declare a channel whose levels hold several nets each, side by side where their spans part
-proc lanes {name ybase levels} {
-    global track span chantop
-    set k 0
-    foreach lv $levels {
-        foreach n $lv {
-            set track($name,$n) [expr {$ybase + 90 + $k * 180}]
-            set span($name,$n) {}
-        }
-        incr k
-    }
-    set chantop($name) [expr {$ybase + $k * 180}]
-    return $chantop($name)
-}
-
-# refuse two nets on one level closer than the metal3 spacing (0.3 um between drawn tracks)
-proc lanecheck {} {
-    global track span
-    set keys [array names track]
-    foreach ka $keys {
-        if {[llength $span($ka)] == 0} { continue }
-        foreach kb $keys {
-            if {[string compare $ka $kb] >= 0 || $track($ka) != $track($kb) || [llength $span($kb)] == 0} { continue }
-            set na [lindex [split $ka ,] 1]
-            set nb [lindex [split $kb ,] 1]
-            if {$na eq $nb} { continue }
-            set a [lsort -integer $span($ka)]
-            set b [lsort -integer $span($kb)]
-            if {[lindex $a 0] < [lindex $b end] + 160 && [lindex $b 0] < [lindex $a end] + 160} {
-                error "metal3: $ka and $kb share a level too closely"
-            }
-        }
-    }
-}
-
-# sources and drains like sd, but a strip named "-" is left for a tie
-proc sdt {name chan nets} {
-    global dev
-    set db [lindex [dict get $dev($name) diff] 1]
-    if {[llength $nets] != [dict get $dev($name) nf] + 1} { error "$name strips" }
-    set i 0
-    foreach n $nets {
-        if {$n ne "-"} {
-            set x [strip $name $i]
-            via via1 $x [expr {$db + 44}]
-            link $n $chan $x [expr {$db + 44}]
-        }
-        incr i
-    }
-}
-
 # tie strips to the tap strip centred at ytap below the device with metal1
 proc tie {name ytap idxs} {
     global dev
@@ -82,7 +31,7 @@ load vref_igen
 set x0 [um 7]
 
 # bottom channel: sources and drains of the NMOS cascodes, NU and the M1/M2 array
-set y [lanes c0 60 {{VSS VBPC np1 b2} {VBP a x} {VBN a2} {n2}}]
+set y [chan c0 60 {{VSS VBPC np1 b2} {VBP a x} {VBN a2} {n2}}]
 
 # array row: NMOS cascode units, NU, then 16 M2 units with M1 in the middle, dummies at all ends
 set yr1 [expr {$y + 60}]
@@ -101,13 +50,13 @@ for {set j 9} {$j <= 16} {incr j} { lappend units m2_$j }
 set x [expr {[mos dm1 nfet 24 6 2 $x $yr1] + 60}]
 foreach m $units { set x [expr {[mos $m nfet 24 6 2 $x $yr1] + 60}] }
 set xr1 [mos dm2 nfet 24 6 2 $x $yr1]
-sdt npc c0 {VBPC np1}
-sdt nb2 c0 {VBP b2}
-sdt nn2 c0 {VBN n2}
-sdt na2 c0 {a a2}
-sdt nn1 c0 {n2 -}
+sd npc c0 {VBPC np1}
+sd nb2 c0 {VBP b2}
+sd nn2 c0 {VBN n2}
+sd na2 c0 {a a2}
+sd nn1 c0 {n2 -}
 foreach m $units {
-    if {$m eq "m1"} { sdt m1 c0 {- a2 -} } else { sdt $m c0 {x b2 x} }
+    if {$m eq "m1"} { sd m1 c0 {- a2 -} } else { sd $m c0 {x b2 x} }
 }
 # tie the VSS sources of NU and M1 to the ring below
 tie nn1 17 {1}
@@ -123,7 +72,7 @@ foreach m [lrange $units 0 end-1] n [lrange $units 1 end] {
 set yp1 [expr {[top dm1] + 150}]
 
 # second channel: array gates below, sources and drains of the MR/M4 row above
-set y [lanes c1 [expr {$yp1 + 80}] {{VDD g4 r41 r42 r43 r44 r45} {VBNC n2 x r1 r2} {VBN a2} {np1 a}}]
+set y [chan c1 [expr {$yp1 + 80}] {{VDD g4 r41 r42 r43 r44 r45} {VBNC n2 x r1 r2} {VBN a2} {np1 a}}]
 foreach m {npc nb2 nn2 na2} { gate $m c1 VBNC }
 gate nn1 c1 VBN
 foreach m $units { gate $m c1 a }
@@ -148,20 +97,20 @@ set x [expr {[mos mr3 nfet 7.2 20 1 $x $yr2] + 100}]
 set x [expr {[mos m4_5 nfet 7 20 1 $x $yr2] + 100}]
 set x [expr {[mos m4_6 nfet 7 20 1 $x $yr2] + 100}]
 set xr2 [mos dr2 nfet 7 20 1 $x $yr2]
-sdt np c1 {np1 -}
-sdt nw c1 {VBNC -}
-sdt pre c1 {VDD g4}
-sdt nbp c1 {VBN n2}
-sdt ab c1 {a2 a}
-sdt m4_1 c1 {g4 r41}
-sdt m4_2 c1 {r41 r42}
-sdt mr1 c1 {x r1}
-sdt m4_3 c1 {r42 r43}
-sdt mr2 c1 {r1 r2}
-sdt m4_4 c1 {r43 r44}
-sdt mr3 c1 {r2 -}
-sdt m4_5 c1 {r44 r45}
-sdt m4_6 c1 {r45 -}
+sd np c1 {np1 -}
+sd nw c1 {VBNC -}
+sd pre c1 {VDD g4}
+sd nbp c1 {VBN n2}
+sd ab c1 {a2 a}
+sd m4_1 c1 {g4 r41}
+sd m4_2 c1 {r41 r42}
+sd mr1 c1 {x r1}
+sd m4_3 c1 {r42 r43}
+sd mr2 c1 {r1 r2}
+sd m4_4 c1 {r43 r44}
+sd mr3 c1 {r2 -}
+sd m4_5 c1 {r44 r45}
+sd m4_6 c1 {r45 -}
 # tie the VSS sources to the taps over the array row
 foreach m {np nw mr3 m4_6} { tie $m [expr {$yp1 + 17}] {1} }
 
@@ -169,7 +118,7 @@ foreach m {np nw mr3 m4_6} { tie $m [expr {$yp1 + 17}] {1} }
 set yp2 [expr {[top mr1] + 150}]
 
 # third channel: MR/M4 row gates below, PMOS sources and drains above
-set y [lanes c2 [expr {$yp2 + 80}] {{VDD a a1} {VBPC pc1 g4} {VBN n1} {VBNC c1} {VBP b1}}]
+set y [chan c2 [expr {$yp2 + 80}] {{VDD a a1} {VBPC pc1 g4} {VBN n1} {VBNC c1} {VBP b1}}]
 gate np c2 VBN
 gate nw c2 VBNC
 gate pre c2 VBPC
@@ -199,24 +148,24 @@ set x [expr {[mos pa1 pfet 20 15 3 $x $yr3] + 60}]
 set x [expr {[mos pb1 pfet 20 15 3 $x $yr3] + 60}]
 set x [expr {[mos pn1 pfet 20 15 3 $x $yr3] + 60}]
 set xr3 [mos du2 pfet 20 15 1 $x $yr3]
-sdt pw c2 {- VBPC}
-sdt pc1 c2 {- pc1}
-sdt pc2 c2 {pc1 VBNC}
-sdt p42 c2 {g4 c1}
-sdt pa2 c2 {a a1}
-sdt pb2 c2 {VBP b1}
-sdt pn2 c2 {VBN n1}
-sdt p41 c2 {- c1 - c1}
-sdt pa1 c2 {- a1 - a1}
-sdt pb1 c2 {- b1 - b1}
-sdt pn1 c2 {- n1 - n1}
+sd pw c2 {- VBPC}
+sd pc1 c2 {- pc1}
+sd pc2 c2 {pc1 VBNC}
+sd p42 c2 {g4 c1}
+sd pa2 c2 {a a1}
+sd pb2 c2 {VBP b1}
+sd pn2 c2 {VBN n1}
+sd p41 c2 {- c1 - c1}
+sd pa1 c2 {- a1 - a1}
+sd pb1 c2 {- b1 - b1}
+sd pn1 c2 {- n1 - n1}
 # tie the VDD sources and the dummies to the well ring below
 foreach m {pw pc1} { tie $m [expr {$yw + 17}] {0} }
 foreach m {p41 pa1 pb1 pn1} { tie $m [expr {$yw + 17}] {0 2} }
 foreach m {dp1 dp2 du1 du2} { tiedummy $m [expr {$yw + 17}] }
 
 # top channel: PMOS gates
-set y [lanes c3 [expr {[top pa1] + 60}] {{VBP} {VBPC}}]
+set y [chan c3 [expr {[top pa1] + 60}] {{VBP} {VBPC}}]
 gate pw c3 VBPC
 gate pc1 c3 VBP
 foreach m {pc2 p42 pa2 pb2 pn2} { gate $m c3 VBPC }
@@ -248,7 +197,6 @@ foreach {n c} {a c1 a1 c2 a2 c0 b1 c2 b2 c0 c1 c2 g4 c2 n1 c2 n2 c0 np1 c0 pc1 c
         r1 c1 r2 c1 r41 c1 r42 c1 r43 c1 r44 c1 r45 c1 x c0} {
     name $n $c
 }
-lanecheck
 tracks
 set k 0
 foreach n $order { pin $n [expr {[um 1] + $k * 200}] $ytop [incr k] }

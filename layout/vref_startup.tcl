@@ -3,24 +3,6 @@ source [file join [file dirname [info script]] lib.tcl]
 load vref_startup
 set x0 [um 7]
 
-# take sources and drains down as sd does, but leave a strip given as "-" to a
-# bridge, and send one given as net:channel to that channel
-proc sdx {name chan nets} {
-    global dev
-    set db [lindex [dict get $dev($name) diff] 1]
-    set i 0
-    foreach n $nets {
-        if {$n ne "-"} {
-            lassign [split $n :] n c
-            if {$c eq ""} { set c $chan }
-            set x [strip $name $i]
-            via via1 $x [expr {$db + 44}]
-            link $n $c $x [expr {$db + 44}]
-        }
-        incr i
-    }
-}
-
 # join strip ia of a to strip ib of b on metal1 across the gap, optionally labelled
 proc bridge {a ia b ib {net ""}} {
     global dev
@@ -50,27 +32,6 @@ proc gateh {name chan net dy} {
     set x [expr {[lindex $d 0] + 58 + [dict get $dev($name) l] / 2}]
     via via1 $x [expr {$yb + 44 + $dy}]
     link $net $chan $x [expr {$yb + 44 + $dy}]
-}
-
-# place a device as mos does, but with its gate contact below the diffusion
-proc mosb {name kind w l nf x y} {
-    global dev
-    box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf \
-        guard 0 topc 0 botc 1 full_metal 1
-    select cell $name
-    set bb [select bbox]
-    select clear
-    box values {*}$bb
-    select area [expr {$kind eq "nfet" ? "ndiff" : "pdiff"}]
-    set d [select bbox]
-    select clear
-    box values {*}$bb
-    select area polycont
-    set p [select bbox]
-    select clear
-    set dev($name) [dict create kind $kind l [um $l] nf $nf bbox $bb diff $d pc $p]
-    return [lindex $bb 2]
 }
 
 # tie a dummy's gate to its strip i on metal1
@@ -110,14 +71,14 @@ set x [expr {[mos xi2n nfet 0.42 0.5 1 $x $y] + 100}]
 set xn [dummy dn2 nfet 0.42 0.5 1 $x $y c0 VSS]
 tiegate dn1 0
 tiegate dn2 1
-sdx xs3 c0 {s2 -}
-sdx xs4 c0 {- VSS}
-sdx xr1 c0 {VSS -}
-sdx xr2 c0 {- cmp:c0m}
+sd xs3 c0 {s2 -}
+sd xs4 c0 {- VSS}
+sd xr1 c0 {VSS -}
+sd xr2 c0 {- cmp:c0m}
 sd xk1 c0 {VBP VSS}
 sd xk2 c0 {VSS VBPC}
-sdx xi1n c0 {sense:c0s VSS}
-sdx xi2n c0 {VSS kick:c0k}
+sd xi1n c0 {sense:c0s VSS}
+sd xi2n c0 {VSS kick:c0k}
 bridge xs3 1 xs4 0 s3
 bridge xr1 1 xr2 0 r1
 
@@ -140,8 +101,8 @@ set x [mos xs1 pfet 2 20 1 $x $y]
 set x [expr {[mos xs2 pfet 0.42 1 1 $x $y] + 40}]
 set x [mos xi1p pfet 0.42 2 1 $x $y]
 set xp [mos xi2p pfet 0.42 0.5 1 $x $y]
-sdx xs1 c1 {VDD -}
-sdx xs2 c1 {- s2}
+sd xs1 c1 {VDD -}
+sd xs2 c1 {- s2}
 sd xi1p c1 {sense VDD}
 sd xi2p c1 {VDD kick}
 bridge xs1 1 xs2 0 s1
@@ -167,11 +128,11 @@ set ux [expr {$ax + 410}]
 set upitch [expr {4116 + 60}]   ;# a unit's diffusion and a 0.3 um gap
 for {set r 0} {$r < 15} {incr r} {
     set yr [expr {$ya + ($r / 2) * $pitch + ($r % 2) * 174}]
-    set place [expr {$r % 2 ? "mosb" : "mos"}]
-    $place dl$r pfet 0.42 0.5 1 [expr {$ax + 78}] $yr
-    $place ua$r pfet 0.42 20 1 [expr {$ux - 36}] $yr
-    $place ub$r pfet 0.42 20 1 [expr {$ux + $upitch - 36}] $yr
-    $place dr$r pfet 0.42 0.5 1 [expr {$ux + 2 * $upitch - 60 + 80 - 36}] $yr
+    set side [expr {$r % 2 ? "bottom" : "top"}]
+    mos dl$r pfet 0.42 0.5 1 [expr {$ax + 78}] $yr $side
+    mos ua$r pfet 0.42 20 1 [expr {$ux - 36}] $yr $side
+    mos ub$r pfet 0.42 20 1 [expr {$ux + $upitch - 36}] $yr $side
+    mos dr$r pfet 0.42 0.5 1 [expr {$ux + 2 * $upitch - 60 + 80 - 36}] $yr $side
 }
 set xar [expr {[right dr0] - 36 + 114}]
 
