@@ -21,10 +21,10 @@ xcf4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* decouple bias lines to their own rail
-xdbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* decouple bias lines to their own rail, 0.98 pF each in 30 x 16 um: four fit above the CTAT stage
+xdbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=16
+xdbpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=16
+xdbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=16
+xdbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=16
 
 .ends bunting_vref
