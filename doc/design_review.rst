@@ -170,7 +170,7 @@ The drawn reference was checked with ``signoff run signoff/bunting_vref_layout.t
      - high
      - Traced to VG by swapping one extracted block at a time into the schematic (generator -6.9 mV, CTAT stage +3.9 mV at 125 C): the drawn finger widths fall in other model bins. The hot output drawn in fingers as wide as its diode's, g_h = 36/24, and the fourth hot J copy 2.5 um wide, tuned on the extracted reference
      - ``drift`` rows and the ``curv`` breakpoint rows at five corners and both supplies
-     - Drift 18.1 ppm/C at tt and 12.3 to 23.6 over the corners; breakpoints 6.2 to 8.9 C and 94.8 to 99.6 C (met)
+     - Drift 18.1 ppm/C at tt and 12.3 to 23.6 over the corners; breakpoints 6.1 to 8.7 C and 95.0 to 99.8 C (met)
    * - L3
      - The schematic's 20 fF wire-load estimates were low: the extracted bias lines carry 281 to 650 fF (VBP 650 fF, mostly to VDD over the PMOS rows), and VREF 620 fF, nearly all of it to VSS
      - low

@@ -67,9 +67,9 @@ The project's own rows, from the same run:
 | restart from VBP dead | at most 40 | 42.0 | us | ff_hot, 125 C | open (38.4 on the schematic) |
 | restart from VBNC dead | at most 40 | 42.8 | us | ss_cold, 125 C | open after three attempts |
 | restart from the former second stable state | at most 40 | 49.0 | us | ss_cold, 125 C | open after three attempts |
-| unit current, typical | 0.7 to 1.3 | 0.91 | uA | tt | met, extracted |
-| unit current sigma at a copy, 30 samples | at most 1 | 1.28 | % of I0 | tt | open after two attempts |
-| breakpoints (cold / hot), both supplies | -3 to 12 / 86 to 101 | 6.2 to 8.9 / 94.8 to 99.6 | C | | met, extracted |
+| unit current, typical | 0.7 to 1.3 | 0.94 | uA | tt | met, extracted |
+| unit current sigma at a copy, 30 samples | at most 1 | 1.26 | % of I0 | tt | open after two attempts |
+| breakpoints (cold / hot), both supplies | -3 to 12 / 86 to 101 | 6.1 to 8.7 / 95.0 to 99.8 | C | | met, extracted |
 | worst saturation margin at 1.65 V | at least 50 | 72.4 | mV | ss_cold | open (tool), met on the schematic |
 
 With the correction off (CCEN low) the same sweep gives 69.4 ppm/C at tt, so the piecewise-linear correction removes about three quarters of the drift, and it does so at every corner (ratio at most 0.32). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, schematic), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.

@@ -98,7 +98,7 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 ## Extracted reference
 
-**The drawn generator bends the first-order curve's hot end.** On the extracted reference, with the correction off, VREF at 125 C (tt) was 3.1 mV below the schematic's (830.8 against 833.8 mV) while the two agreed within 0.1 mV from -40 to 80 C, so the hot correction, tuned on the schematic, overshot: drift 23.9 ppm/C at tt and 31.0 at ff_hot, hot breakpoint 101.4 C at fs, 1.7 V (window 86 to 101 C). The node is VG: swapping one extracted block at a time into the schematic moved VG at 125 C by -6.9 mV for the generator and +3.9 mV for the CTAT stage, and by nothing for the PTAT stage and the start-up. The cause is not wiring (capacitance only, no DC effect) but the drawn fingers: the kit's models are binned by finger width, and the drawn units (I0 unit as three 20 um fingers, M1 and M2 as two 24 um fingers, the cascodes as 4 um fingers in the correction block) are not the single wide devices of the schematic. Fix, tuned on the extracted reference: the hot output xoh1 is three 12 um fingers, as wide as its diode's fingers (g_h = 36/24, was 50/24 in 10 um fingers), and the fourth hot J copy is 2.5 um wide (was 2.4), which puts the hot break back at 94.8 to 99.6 C. Drift on the extracted reference is 18.1 ppm/C at tt and at most 23.6 over the corners (`signoff sim signoff/bunting_vref.toml drift`, extracted).
+**The drawn generator bends the first-order curve's hot end.** On the extracted reference, with the correction off, VREF at 125 C (tt) was 3.1 mV below the schematic's (830.8 against 833.8 mV) while the two agreed within 0.1 mV from -40 to 80 C, so the hot correction, tuned on the schematic, overshot: drift 23.9 ppm/C at tt and 31.0 at ff_hot, hot breakpoint 101.4 C at fs, 1.7 V (window 86 to 101 C). The node is VG: swapping one extracted block at a time into the schematic moved VG at 125 C by -6.9 mV for the generator and +3.9 mV for the CTAT stage, and by nothing for the PTAT stage and the start-up. The cause is not wiring (capacitance only, no DC effect) but the drawn fingers: the kit's models are binned by finger width, and the drawn units (I0 unit as three 20 um fingers, M1 and M2 as two 24 um fingers, the cascodes as 4 um fingers in the correction block) are not the single wide devices of the schematic. Fix, tuned on the extracted reference: the hot output xoh1 is three 12 um fingers, as wide as its diode's fingers (g_h = 36/24, was 50/24 in 10 um fingers), and the fourth hot J copy is 2.5 um wide (was 2.4), which puts the hot break back at 95.0 to 99.8 C. Drift on the extracted reference is 18.1 ppm/C at tt and at most 23.6 over the corners (`signoff sim signoff/bunting_vref.toml drift`, extracted).
 
 **The block benches' I0 copy read 2.8% low on the drawn generator** (0.912 against 0.939 uA at tt): it was one 60 um device while the drawn reference is three 20 um fingers, which the models bin differently. The schematic's decouplers had also stayed 22 um squares after the drawing made them 30 x 16 um (LVS passed both, within 1% in area). Fix: the copy in `benches/bias.inc` is three 20 um fingers, and the schematic and the block benches carry the drawn 30 x 16 um decouplers.
 
