@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run layout headroom-schematic test measure-tests script-tests signoff pending crossings mismatch plots clean
+.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings mismatch plots datasheet model clean
 
 all: run
 
@@ -33,6 +33,36 @@ test: measure-tests script-tests layout signoff headroom-schematic pending
 measure-tests:
 	bash tests/measure.sh
 
+# the model's self-checking Icarus bench; MODEL_DIR and MODEL_TB_OUT let
+# tests/model_tb.sh run it on a copy of the model. Fails if the compile or the
+# run fails, or if the run stopped before printing its figures.
+MODEL_DIR = model
+MODEL_TB_OUT = build/model_tb
+
+model-tb:
+	@mkdir -p $(MODEL_TB_OUT)
+	@iverilog -g2012 -I $(MODEL_DIR)/params -o $(MODEL_TB_OUT)/model_tb.vvp $(MODEL_DIR)/bunting_vref.sv model/tb/model_tb.sv
+	@vvp -n $(MODEL_TB_OUT)/model_tb.vvp > $(MODEL_TB_OUT)/run.log 2>&1; status=$$?; cat $(MODEL_TB_OUT)/run.log; \
+	  [ $$status -eq 0 ] || { echo "model-tb: vvp exit status $$status"; exit 1; }; \
+	  grep -q '^checks = [0-9][0-9]*$$' $(MODEL_TB_OUT)/run.log && grep -q '^failures = [0-9][0-9]*$$' $(MODEL_TB_OUT)/run.log \
+	    || { echo "model-tb: the bench stopped before its figures"; exit 1; }
+
+# the model's parameter files, one a corner, into model/params: the `model` bench's
+# fit on the extracted reference at each corner, MODEL_JOBS at a time
+MODEL_CORNERS := tt ss_cold ff_hot sf fs
+MODEL_JOBS ?= 5
+
+model: layout
+	mkdir -p build/model model/params
+	for c in $(MODEL_CORNERS); do echo $$c; done | \
+	  xargs -P $(MODEL_JOBS) -n 1 sh -c '$(SIM) model --corner "$$0" -j 1 --out "build/model/$$0" > "build/model/$$0.log" 2>&1 \
+	    && cp "build/model/$$0/spec/model/$$0/bunting_vref_$$0.svh" model/params/ && echo "fitted at $$0" \
+	    || { tail -20 "build/model/$$0.log"; echo "model: fit at $$0 failed"; exit 1; }'
+
+# planted bugs in a copy of the model that the bench must catch
+model-tb-tests:
+	bash tests/model_tb.sh
+
 # the record scripts' own statistics
 script-tests:
 	python3 -m unittest discover -s tests/py -v
@@ -58,14 +88,43 @@ crossings:
 mismatch:
 	python3 scripts/mismatch.py
 
-# datasheet curves; installs matplotlib into a local environment
-plots:
+# datasheet curves at every corner, into doc/*.png; installs matplotlib into a local environment.
+# Each bench runs at each corner on one core, PLOT_JOBS at a time (at most 4), on the extracted
+# netlist of the drawn reference (the configuration's layout keys, after make layout).
+PLOT_CORNERS := tt ss_cold ff_hot sf fs
+PLOT_BENCHES := drift psrr startup noise
+PLOT_JOBS ?= 4
+PLOTS := build/plots
+PLOT_PY := build/plotenv/bin/python
+# each corner's own temperature names its start-up run folder (the bench runs at -40, 27 and 125 C)
+START_TEMP_tt := 27
+START_TEMP_ss_cold := -40
+START_TEMP_ff_hot := 125
+START_TEMP_sf := 27
+START_TEMP_fs := 27
+
+plots: layout
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install -q matplotlib
-	$(SIM) drift --corner tt
-	build/plotenv/bin/python scripts/plot_drift.py build/signoff/bunting_vref.sim.drift/spec/drift/tt doc/drift_tt.png
-	$(MAKE) layout
+	mkdir -p $(PLOTS)
+	for b in $(PLOT_BENCHES); do for c in $(PLOT_CORNERS); do echo $$b $$c; done; done | \
+	  xargs -P $(PLOT_JOBS) -n 2 sh -c '$(SIM) "$$0" --corner "$$1" -j 1 --out "$(PLOTS)/$$0-$$1" > "$(PLOTS)/$$0-$$1.log" 2>&1 \
+	    && echo "ran $$0 at $$1" || { tail -20 "$(PLOTS)/$$0-$$1.log"; echo "plots: $$0 at $$1 failed"; exit 1; }'
+	$(PLOT_PY) scripts/plot_vref_temp.py --netlist extracted doc/vref_temp.png \
+	  $(foreach c,$(PLOT_CORNERS),--on $(c)=$(PLOTS)/drift-$(c)/spec/drift/$(c)/drift_on.dat --off $(c)=$(PLOTS)/drift-$(c)/spec/drift/$(c)/drift_off.dat)
+	$(PLOT_PY) scripts/plot_psrr.py --netlist extracted --model-dir model/params doc/psrr.png \
+	  $(foreach c,$(PLOT_CORNERS),$(c)=$(PLOTS)/psrr-$(c)/spec/psrr/$(c)/psrr.dat)
+	$(PLOT_PY) scripts/plot_startup.py --netlist extracted doc/startup.png \
+	  $(foreach c,$(PLOT_CORNERS),$(c)=$(PLOTS)/startup-$(c)/spec/startup/$(c)_temp_$(START_TEMP_$(c))/startup_ramp.dat)
+	$(PLOT_PY) scripts/plot_noise.py --netlist extracted doc/noise.png \
+	  $(foreach c,$(PLOT_CORNERS),$(c)=$(PLOTS)/noise-$(c)/spec/noise/$(c)/noise.dat)
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bunting_vref.gds doc/layout.png
+
+# the datasheet's tables, into doc/datasheet.md, from the files of the last signoff run (make signoff)
+datasheet:
+	python3 scripts/datasheet.py --values build/signoff/bunting_vref/spec/values.csv --config $(CONFIG) \
+	  --layout-values build/signoff/bunting_vref_layout/spec/values.csv --layout-config $(LAYOUT_CONFIG) \
+	  --pending signoff/pending --out doc/datasheet.md
 
 clean:
 	rm -rf build spec

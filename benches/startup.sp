@@ -17,6 +17,7 @@ set p_bo = $curplot
 
 * settle after the ramp; a final VREF outside 0.7 to 0.95 V counts as never settled
 setplot $p_ramp
+wrdata startup_ramp.dat v(vdd) v(vref)
 let kick_mv = 1e3 * abs(v(xdut.xstart.kick)[length(time) - 1])
 echo "kick_mv = $&kick_mv"
 let vref_peak_v = vecmax(v(vref))

@@ -76,7 +76,7 @@ With the correction off (CCEN low) the same sweep gives 69.4 ppm/C at tt, so the
 
 Output noise from `.noise` at tt is 270 nV/sqrt(Hz) at 10 kHz and 75 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, extracted); 0.1 to 10 Hz is not simulated.
 
-![VREF against temperature at tt, 1.8 V, correction off and on](doc/drift_tt.png)
+![VREF against temperature at each corner, correction off and on](doc/vref_temp.png)
 
 The curve is drawn by `make plots` from `signoff sim signoff/bunting_vref.toml drift --corner tt` (extracted).
 

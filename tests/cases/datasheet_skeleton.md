@@ -1,0 +1,24 @@
+# Test datasheet
+
+Text above the tables stays.
+
+<!-- generated: characteristics begin -->
+old characteristics
+<!-- generated: characteristics end -->
+
+<!-- generated: blocks begin -->
+<!-- generated: blocks end -->
+
+<!-- generated: stretch begin -->
+<!-- generated: stretch end -->
+
+<!-- generated: model begin -->
+<!-- generated: model end -->
+
+<!-- generated: layout begin -->
+<!-- generated: layout end -->
+
+<!-- generated: pending begin -->
+<!-- generated: pending end -->
+
+Text below the tables stays.
