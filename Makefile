@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
 	test -s $@
 
 # everything CI runs
-test: measure-tests script-tests layout signoff headroom-schematic pending
+test: measure-tests script-tests model-tb-tests layout signoff headroom-schematic pending
 
 measure-tests:
 	bash tests/measure.sh

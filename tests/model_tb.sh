@@ -34,6 +34,7 @@ group_failures() {
 
 caught=0
 missed=0
+missed_names=""
 
 copy_model baseline
 if ! run_bench baseline || ! grep -q '^checks = ' "$scratch/baseline/run.log"; then
@@ -47,25 +48,25 @@ for case in tests/cases/model_tb_*.patch; do
   name=$(basename "$case" .patch)
   group=$(sed -n 's/^Caught by group: *\([a-z]*\) *$/\1/p' "$case" | head -n 1)
   if [ -z "$group" ]; then
-    missed=$((missed + 1)); echo "MISSED $name: the patch names no group"; continue
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: the patch names no group"; continue
   fi
   copy_model "$name"
   if ! patch -s -p1 -d "$scratch/$name" <"$case" >"$scratch/$name/patch.log" 2>&1; then
-    missed=$((missed + 1)); echo "MISSED $name: the patch does not apply ($(head -n 1 "$scratch/$name/patch.log"))"; continue
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: the patch does not apply ($(head -n 1 "$scratch/$name/patch.log"))"; continue
   fi
   run_bench "$name"
   status=$?
   base=$(group_failures baseline "$group")
   got=$(group_failures "$name" "$group")
   if [ $status -ne 0 ] || ! grep -q '^checks = ' "$scratch/$name/run.log"; then
-    missed=$((missed + 1)); echo "MISSED $name: the bench stopped instead of failing checks (make exit $status)"
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: the bench stopped instead of failing checks (make exit $status)"
   elif [ -z "$got" ]; then
-    missed=$((missed + 1)); echo "MISSED $name: no group $group in the run"
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: no group $group in the run"
   elif [ "$got" -gt "$base" ]; then
     caught=$((caught + 1)); echo "caught $name: group $group failed $got checks (unpatched $base)"
     grep "^FAIL $group " "$scratch/$name/run.log" | head -n 3 | sed 's/^/    /'
   else
-    missed=$((missed + 1)); echo "MISSED $name: group $group failed $got checks (unpatched $base)"
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: group $group failed $got checks (unpatched $base)"
   fi
 done
 
@@ -74,7 +75,7 @@ for case in tests/cases/model_tb_params_*.sed; do
   copy_model "$name"
   sed -E -f "$case" model/params/bunting_vref_tt.svh >"$scratch/$name/model/params/bunting_vref_tt.svh"
   if cmp -s model/params/bunting_vref_tt.svh "$scratch/$name/model/params/bunting_vref_tt.svh"; then
-    missed=$((missed + 1)); echo "MISSED $name: the edit leaves the parameter file as it was"; continue
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: the edit leaves the parameter file as it was"; continue
   fi
   run_bench "$name"
   status=$?
@@ -82,9 +83,20 @@ for case in tests/cases/model_tb_params_*.sed; do
     caught=$((caught + 1)); echo "caught $name: make exit $status, no figures"
     grep -m 2 'error\|FATAL\|does not set' "$scratch/$name/run.log" | sed 's/^/    /'
   else
-    missed=$((missed + 1)); echo "MISSED $name: the bench ran on it (make exit $status)"
+    missed=$((missed + 1)); missed_names="$missed_names $name"; echo "MISSED $name: the bench ran on it (make exit $status)"
   fi
 done
 
-echo "model_tb tests: $caught caught, $missed missed"
-[ $missed -eq 0 ]
+# a planted case that the bench misses stays in; once listed in
+# tests/cases/model_tb.misses (its name, a space, why) it is printed and does not
+# fail the run; an unlisted miss does
+unlisted=0
+for name in $missed_names; do
+  if grep -q "^$name " tests/cases/model_tb.misses; then
+    echo "listed miss: $(grep "^$name " tests/cases/model_tb.misses)"
+  else
+    unlisted=$((unlisted + 1)); echo "unlisted miss: $name"
+  fi
+done
+echo "model_tb tests: $caught caught, $missed missed ($unlisted not listed)"
+[ $unlisted -eq 0 ]
