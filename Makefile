@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings mismatch plots datasheet model clean
+.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings mismatch plots datasheet datasheet-check model clean
 
 all: run
 
@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
 	test -s $@
 
 # everything CI runs
-test: measure-tests script-tests model-tb-tests layout signoff headroom-schematic pending
+test: measure-tests script-tests model-tb-tests layout signoff datasheet-check headroom-schematic pending
 
 measure-tests:
 	bash tests/measure.sh
@@ -121,10 +121,18 @@ plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bunting_vref.gds doc/layout.png
 
 # the datasheet's tables, into doc/datasheet.md, from the files of the last signoff run (make signoff)
+DATASHEET ?= doc/datasheet.md
 datasheet:
 	python3 scripts/datasheet.py --values build/signoff/bunting_vref/spec/values.csv --config $(CONFIG) \
 	  --layout-values build/signoff/bunting_vref_layout/spec/values.csv --layout-config $(LAYOUT_CONFIG) \
-	  --pending signoff/pending --out doc/datasheet.md
+	  --pending signoff/pending --params-dir model/params --out $(DATASHEET)
+
+# the committed datasheet's tables are those of this run: regenerate them into a copy and compare
+datasheet-check:
+	mkdir -p build
+	cp doc/datasheet.md build/datasheet-check.md
+	$(MAKE) -s datasheet DATASHEET=build/datasheet-check.md
+	diff -u doc/datasheet.md build/datasheet-check.md
 
 clean:
 	rm -rf build spec

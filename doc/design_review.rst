@@ -213,3 +213,67 @@ The drawn reference was checked with ``signoff run signoff/bunting_vref_layout.t
      - None: the devices alone take about 0.028 mm^2 (21,300 um^2 of gate and 7,000 um^2 of MIM); the blocks are 2.1 to 7.1 times their gate area, and the top leaves about a quarter of its box empty
      - ``bunting_vref.area_um2`` in the layout run
      - 83,750 um^2 (open against the plan's target, which is not a row of the specification)
+
+Model review: the real-number model against the extracted reference
+-------------------------------------------------------------------
+
+The model (``model/bunting_vref.sv``) was fitted at each corner by the ``model`` bench on the extracted reference and run in its self-checking Icarus bench ``model_tb``. Each finding below is a check of the model, its fit or its bench that caught something while they were written; figures are from ``signoff sim signoff/bunting_vref.toml model`` (``make model``, extracted) at the five corners, and from ``make -s model-tb`` and ``make model-tb-tests`` (model).
+
+.. list-table:: Model review
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result today
+   * - M1
+     - A least-squares quadratic for the first-order curve left 1.62 mV between model and transistors at 125 C, tt: the CCEN-low curve bends more than a quadratic at its hot end
+     - medium
+     - The quadratic is the minimax one (Lawson's iteration), which spreads the rest evenly over the sweep
+     - ``model_agreement`` (``model.err_max_mv``) at every corner
+     - 0.885 to 0.910 mV at the five corners (at most 3; model against extracted)
+   * - M2
+     - A first-order supply gain fitted as an envelope that never lies below the transistors' put the pole at 18 Hz: the model's rejection at 10 kHz read 15 dB worse than the transistors', because a first-order curve cannot follow the transistors' peak near 300 kHz and fall again
+     - medium
+     - A0 from 10 Hz, AINF the sweep's peak, the pole set so that the model's gain at 10 kHz equals the transistors'
+     - ``model_supply_under`` and ``model_supply_over_10m`` (printed); ``model_tb``'s gain and phase at 10 kHz and 10 MHz against the parameters
+     - Under-states the transistors' gain by at most 1.5 to 2.3 dB (near 3 kHz); over-states it by 18.3 to 19.1 dB at 10 MHz (model against extracted)
+   * - M3
+     - The supply current's least-squares quadratic missed the leakage rise at 125 C by 0.128 uA at every corner
+     - low
+     - Minimax quadratic for the current too
+     - ``model_current`` (at most 0.16 uA, 1% of the specification's 16 uA)
+     - 0.064 to 0.065 uA (model against extracted)
+   * - M4
+     - At ff_hot the fit stopped: the supply sweep from 1.95 V ends 15 uV below the corner's own supply after the 1 ohm feed, and the fit refuses a sweep that does not span the corner supply
+     - low
+     - The supply sweep starts at 2.0 V
+     - the fit's own check; ``model`` at ff_hot
+     - Fitted at ff_hot
+   * - M5
+     - With the fitted parameters, the planted case that doubles the start-up delay changed nothing (the fitted delay is 0 at every corner: the transistors pass 50% before the supply reaches VON)
+     - low
+     - The case stays in as a listed miss (``tests/cases/model_tb.misses``); a case that doubles the settling constant was added
+     - ``make model-tb-tests``
+     - 9 cases caught, 1 listed miss (model)
+   * - M6
+     - The planted parameter file without IV still compiled: its edit matched the one-line placeholder list, not the generated one-parameter-a-line list, so it planted nothing (the test's own comparison said so)
+     - low
+     - The edit deletes the IT2 line of the generated list
+     - ``make model-tb-tests``
+     - Caught: the bench stops at time 0 and prints no figures
+   * - M7
+     - A correction output with its sign swapped must move a figure of the model
+     - medium
+     - Planted circuit fault ``hot_sign_swapped``: the hot correction sources into VREF instead of PA, in the schematic and the drawn block alike (LVS still matches)
+     - ``model_drift_typ`` (``model.tc_ppm`` at tt, at most 60 ppm/C)
+     - Caught: 94.5 ppm/C at tt (23.8 without the fault; model against extracted)
+   * - M8
+     - The committed parameter files could fall behind the circuit after a change
+     - medium
+     - The ``model`` bench also runs the committed file of its corner against the transistors
+     - ``model_params_current`` (``model.err_committed_mv``, at most 3 mV) at every corner
+     - 0.885 to 0.910 mV (model against extracted)

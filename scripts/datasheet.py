@@ -37,6 +37,7 @@ import os
 import re
 import sys
 import tomllib
+from pathlib import Path
 
 TABLES = ("characteristics", "blocks", "stretch", "model", "layout", "pending")
 BLOCK_BENCHES = ("igen", "curv", "curv_toggle", "sens", "headroom")
@@ -286,6 +287,50 @@ def blocks(values_path, config, values, layout_values_path, layout_config, layou
 
 # ---- the datasheet ------------------------------------------------------------------------------
 
+CORNER_ORDER = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+PER_CORNER_ROWS = ["noise_10k", "noise_integrated"]
+
+
+def per_corner_block(values_path, config, values):
+    """The noise rows at each corner, one column a corner (each row has one point a corner)."""
+    lines = [origin([values_path, *config["files"]]), "",
+             "| row | unit | " + " | ".join(CORNER_ORDER) + " |", "|---|---|" + "---|" * len(CORNER_ORDER)]
+    specs = {row["name"]: row for row in config["specs"]}
+    for name in PER_CORNER_ROWS:
+        if name not in specs:
+            raise DatasheetError(f"{config['files'][0]}: no [[spec]] row {name}")
+        at = {}
+        for where, value, unit, _ in values.get(name, []):
+            corner = corner_of(where)
+            if corner in at:
+                raise DatasheetError(f"{values_path}: row {name} has two values at {corner}")
+            at[corner] = value
+        cells = [number(at[c]) if c in at else "not measured" for c in CORNER_ORDER]
+        lines.append(f"| {cell(short_about(specs[name]))} | {specs[name].get('unit', '')} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def params_block(params_dir):
+    """The model's fitted parameters at each corner, from the generated files of model/params."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import model_fit
+    order = CORNER_ORDER
+    files = sorted(Path(params_dir).glob("bunting_vref_*.svh"),
+                   key=lambda f: (order.index(f.stem[13:]) if f.stem[13:] in order else 99, f.stem))
+    if not files:
+        raise DatasheetError(f"{params_dir}: no parameter files bunting_vref_*.svh")
+    try:
+        sets = [(f.stem[13:], model_fit.read_params(f)) for f in files]
+    except model_fit.FitError as error:
+        raise DatasheetError(str(error))
+    lines = [origin([str(f) for f in files]), "",
+             "| parameter | unit | meaning | " + " | ".join(c for c, _ in sets) + " |",
+             "|---|---|---|" + "---|" * len(sets)]
+    for name, unit, about in model_fit.PARAMS:
+        lines.append(f"| `{name}` | {unit} | {about} | " + " | ".join(number(p[name]) for _, p in sets) + " |")
+    return lines
+
+
 def replace_blocks(text, generated, path="datasheet"):
     """The text with each NAME's lines between its begin and end markers replaced."""
     lines = text.split("\n")
@@ -313,6 +358,7 @@ def main(argv=None):
     parser.add_argument("--layout-config", required=True, help="the layout configuration")
     parser.add_argument("--pending", required=True, help="signoff/pending")
     parser.add_argument("--out", required=True, help="the datasheet, whose generated blocks are replaced")
+    parser.add_argument("--params-dir", required=True, help="model/params, the model's parameter files")
     parser.add_argument("--root", default=".", help="the project's root, which include paths start from")
     args = parser.parse_args(argv)
     try:
@@ -324,6 +370,8 @@ def main(argv=None):
         pending = load_pending(args.pending)
         generated = blocks(args.values, config, values, args.layout_values, layout_config, layout_values,
                            args.pending, pending)
+        generated["params"] = params_block(args.params_dir)
+        generated["noise"] = per_corner_block(args.values, config, values)
         with open(args.out) as stream:
             text = replace_blocks(stream.read(), generated, args.out)
     except DatasheetError as error:

@@ -24,3 +24,19 @@ min = 0.7
 max = 1.3
 unit = "uA"
 about = "unit current"
+
+[[spec]]
+name = "noise_10k"
+figure = "noise.vn_10k_nv"
+max = 300
+unit = "nV/rtHz"
+about = "noise at 10 kHz"
+stretch = true
+
+[[spec]]
+name = "noise_integrated"
+figure = "noise.vn_total_uv"
+max = 300
+unit = "uV"
+about = "integrated noise"
+stretch = true

@@ -20,6 +20,7 @@ CONFIG = os.path.join(CASES, "datasheet_ref.toml")
 LAYOUT_CONFIG = os.path.join(CASES, "datasheet_draw.toml")
 PENDING = os.path.join(CASES, "datasheet_ref.pending")
 SKELETON = os.path.join(CASES, "datasheet_skeleton.md")
+PARAMS = os.path.join(CASES, "datasheet_params")
 
 HEADER = "row,where,value,unit,netlist\n"
 # VREF with tt neither the least nor the greatest, and every value different
@@ -50,7 +51,7 @@ class Work(unittest.TestCase):
 
     def run_main(self, values, **change):
         args = {"--values": values, "--config": CONFIG, "--layout-values": self.layout_values,
-                "--layout-config": LAYOUT_CONFIG, "--pending": PENDING, "--out": self.out, "--root": ROOT}
+                "--layout-config": LAYOUT_CONFIG, "--pending": PENDING, "--params-dir": PARAMS, "--out": self.out, "--root": ROOT}
         args.update(change)
         argv = [word for pair in args.items() for word in pair]
         with contextlib.redirect_stdout(io.StringIO()):
@@ -177,6 +178,26 @@ class Failures(Work):
         self.assertIn("no such file", self.fails(values, **{"--out": missing}))
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.load_values(missing)
+
+    def test_parameter_files(self):
+        values = self.write("values.csv", HEADER + vref_lines(VREF))
+        self.assertIn("no parameter files", self.fails(values, **{"--params-dir": self.dir}))
+        with open(os.path.join(PARAMS, "bunting_vref_tt.svh")) as stream:
+            text = stream.read()
+        bad = os.path.join(self.dir, "p")
+        os.mkdir(bad)
+        with open(os.path.join(bad, "bunting_vref_tt.svh"), "w") as stream:
+            stream.write(text.replace(".IV(", ".IVX("))
+        self.assertIn("parameters missing", self.fails(values, **{"--params-dir": bad}))
+        table = self.run_main(values)
+        self.assertIn("| `TBH` | C | hot breakpoint | 90.24 |", table)
+
+    def test_noise_at_each_corner(self):
+        lines = vref_lines(VREF) + "noise_10k,ss_cold,271.0,nV/rtHz,configured\nnoise_10k,tt,270.0,nV/rtHz,configured\n"
+        table = self.run_main(self.write("values.csv", HEADER + lines))
+        self.assertIn("| noise at 10 kHz | nV/rtHz | 270.0 | 271.0 | not measured | not measured | not measured |", table)
+        twice = lines + "noise_10k,tt,280.0,nV/rtHz,configured\n"
+        self.assertIn("two values at tt", self.fails(self.write("values.csv", HEADER + twice)))
 
     def test_missing_include(self):
         config = self.write("bad.toml", 'include = "tests/cases/no_such.limits.toml"\n')

@@ -2,6 +2,8 @@
 
 BUNTING-VREF is a resistorless, curvature-compensated voltage reference for the 1.8 V domain of a 2.4 GHz transceiver on SKY130. It gives about 827 mV from a 1.7 to 1.95 V supply over -40 to 125 C, untrimmed, and feeds the synthesizer's charge-pump bias and the receive ADC's reference input on a rail shared with switching logic. It uses only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`: a triode MOS takes the place of every resistor, and a piecewise-linear correction bends both ends of the temperature curve.
 
+The user guide, with every figure's source and run, the curves at each corner and the model's use, is the datasheet, [`doc/datasheet.md`](doc/datasheet.md). The real-number SystemVerilog model for chip simulations is [`model/bunting_vref.sv`](model/bunting_vref.sv), with one parameter file a corner in `model/params/`, fitted to the extracted transistors by `make model`.
+
 ## Block diagram
 
 ```
@@ -49,12 +51,14 @@ The figures below are from `signoff run signoff/bunting_vref.toml` (the run that
 | VREF, typical | 740 to 900 | 827.0 | mV | tt | met, extracted |
 | VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 797.8 to 855.5 | mV | | met, extracted |
 | overshoot after a load-current step | at most 20 | 0 | % | every corner, -40 and 125 C | met, extracted |
-| model against extracted transistors | at most 3 | | mV | | not built (open) |
-| model bench failures / checks | 0 / at least 40 | | count | | not built (open) |
+| model against extracted transistors, over the temperature sweep | at most 3 | 0.91 | mV | fs (0.89 to 0.91 at every corner) | met, model against extracted |
+| model bench failures / checks | 0 / at least 40 | 0 / 109 | count | tt | met, model |
 | drift, typical (stretch) | at most 40 | 18.1 | ppm/C | tt | met, extracted |
 | line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 0.46 | mV/V | ss_cold | met, extracted |
 
 The drawn reference also passes `signoff run signoff/bunting_vref_layout.toml`: Magic DRC with the kit's full rules and KLayout DRC with no error, netgen LVS matched for the top and each block, extraction, the row `drawn_vref` (VREF 700 to 950 mV at -40, 27 and 125 C and 1.7 and 1.95 V at tt, ss_cold and ff_hot, extracted) and the planted layout fault (a PTAT pair unit's drain on the wrong net, caught by LVS). Its last line is SIGNOFF PASS.
+
+The reference's run also plants three circuit faults in copies of the schematic and the drawn blocks, and each is caught: the start-up kick acting on VBP alone (`startup`, 80 us: never settles), the cold correction's sign swapped (`drift_typ`, 131.0 ppm/C) and the hot correction's sign swapped (`model_drift_typ`, the model fitted to the faulty transistors reads 94.5 ppm/C at tt).
 
 The project's own rows, from the same run:
 
@@ -64,21 +68,21 @@ The project's own rows, from the same run:
 | drift with CCEN high over drift with CCEN low | at most 1 | 0.32 | ratio | ff_hot | met, extracted |
 | restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 37.9 | us | sf, 27 C | met, extracted |
 | restart from VBPC, VBN, or VBPC and VBN dead | at most 40 | 33.3 | us | ff_hot, 125 C (VBPC) | met, extracted |
-| restart from VBP dead | at most 40 | 42.0 | us | ff_hot, 125 C | open (38.4 on the schematic) |
+| restart from VBP dead | at most 40 | 42.0 | us | ff_hot, 125 C | open after three attempts (39.3 on the schematic) |
 | restart from VBNC dead | at most 40 | 42.8 | us | ss_cold, 125 C | open after three attempts |
 | restart from the former second stable state | at most 40 | 49.0 | us | ss_cold, 125 C | open after three attempts |
 | unit current, typical | 0.7 to 1.3 | 0.94 | uA | tt | met, extracted |
-| unit current sigma at a copy, 30 samples | at most 1 | 1.26 | % of I0 | tt | open after two attempts |
+| unit current sigma at a copy, 30 samples | at most 1 | 1.26 | % of I0 | tt | open after three attempts |
 | breakpoints (cold / hot), both supplies | -3 to 12 / 86 to 101 | 6.1 to 8.7 / 95.0 to 99.8 | C | | met, extracted |
 | worst saturation margin at 1.65 V | at least 50 | 72.4 | mV | ss_cold | open (tool), met on the schematic |
 
 With the correction off (CCEN low) the same sweep gives 69.4 ppm/C at tt, so the piecewise-linear correction removes about three quarters of the drift, and it does so at every corner (ratio at most 0.32). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, schematic), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
 
-Output noise from `.noise` at tt is 270 nV/sqrt(Hz) at 10 kHz and 75 uV rms from 10 Hz to 1 MHz (`signoff sim signoff/bunting_vref.toml noise --corner tt`, extracted); 0.1 to 10 Hz is not simulated.
+Output noise from `.noise` is 270 nV/sqrt(Hz) at 10 kHz at tt (329 at ff_hot, 125 C) and 74.6 uV from 10 Hz to 1 MHz at tt (102 at ff_hot) (rows `noise_10k` and `noise_integrated` of the same run, extracted); 0.1 to 10 Hz is not simulated. The model's own rows, from the same run: the model's drift is 23.8 ppm/C at tt (`model_drift_typ`, at most 60; the transistors' 18.1), the committed parameter files agree with the transistors within 0.91 mV at every corner (`model_params_current`), and its supply current within 0.065 uA (`model_current`). The datasheet gives every row with its min, typ and max, the model's parameters at each corner and how its supply rejection was fitted.
 
 ![VREF against temperature at each corner, correction off and on](doc/vref_temp.png)
 
-The curve is drawn by `make plots` from `signoff sim signoff/bunting_vref.toml drift --corner tt` (extracted).
+The curves are drawn by `make plots` from the `drift` bench at each corner (extracted); the datasheet has the supply rejection, start-up and noise curves too.
 
 ## Layout
 
@@ -99,7 +103,7 @@ The area is 83,750 um^2 (487 x 172 um, `bunting_vref.area_um2` in the layout run
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only; `make plots` adds matplotlib in a local environment). `signoff` runs every bench at the typical, slow-cold and fast-hot corners and at the two skew corners sf and fs, with fixed-seed mismatch where the specification asks for it, and holds each figure to the locked limits in `signoff/bunting_vref.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout and Icarus Verilog (`iverilog`, `vvp`), the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only; `make plots` adds matplotlib in a local environment). `signoff` runs every bench at the typical, slow-cold and fast-hot corners and at the two skew corners sf and fs, with fixed-seed mismatch where the specification asks for it, and holds each figure to the locked limits in `signoff/bunting_vref.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -111,13 +115,21 @@ Draw the layout (every block, then the top, into `build/layout/`):
 
     make layout
 
-Run what CI runs (the short tests of the bench measurement scripts and of the record scripts, the layout, the whole `signoff run` of the layout configuration and of the reference, the schematic headroom check, then the open items):
+Run what CI runs (the short tests of the bench measurement scripts, of the record, fit and datasheet scripts and of the model's bench, the layout, the whole `signoff run` of the layout configuration and of the reference, the check that the datasheet's tables are those of the run, the schematic headroom check, then the open items):
 
     make test
 
 Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt, into `doc/error-budget.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`).
 
-`make plots` redraws the drift curve and the layout picture in `doc/` (it installs matplotlib into a local environment, and renders the GDS with KLayout's Python module, `$PYTHON_EXE`).
+Fit the model at each corner on the extracted reference and write its parameter files into `model/params/` (about 5 minutes; commit the files):
+
+    make model
+
+Redraw the datasheet's curves in `doc/` at each corner (VREF against temperature, supply rejection, start-up, noise, and the layout picture; it installs matplotlib into a local environment and renders the GDS with KLayout's Python module, `$PYTHON_EXE`; about 10 minutes):
+
+    make plots
+
+Run the model's self-checking Icarus bench alone with `make -s model-tb`, and write the datasheet's tables from the last `make signoff` with `make datasheet`.
 
 ## Layout of the repository
 
@@ -127,6 +139,7 @@ Longer runs, outside CI, whose results are committed: `make mismatch` (300 sampl
 | `layout/` | one Magic Tcl script a block and one for the top, with the drawing helpers they share (`lib.tcl`) |
 | `benches/` | plain ngspice decks, one a figure, and `benches/measure/` with the measure scripts they share |
 | `signoff/` | the configurations of the reference and of its layout, the locked limits and the list of open items |
-| `tests/` | short tests of the measure scripts (inputs in `tests/cases/`), of the record scripts (`tests/py/`), and the planted faults (`tests/faults/`) |
-| `doc/` | error budget and mismatch record, design review, design notes, crossings |
-| `scripts/` | the record scripts behind `make mismatch`, `make crossings` and `make plots`, and the layout picture's renderer |
+| `tests/` | short tests of the measure scripts (inputs in `tests/cases/`), of the record, fit and datasheet scripts (`tests/py/`), of the model's bench (`tests/model_tb.sh`, planted cases in `tests/cases/model_tb_*`), and the planted faults (`tests/faults/`) |
+| `model/` | the real-number model, its parameter files (generated by `make model`), its self-checking bench and the sweep the fit runs (`model/tb/`) |
+| `doc/` | datasheet and its curves, error budget and mismatch record, design review, design notes, crossings |
+| `scripts/` | the model's fit and bench (`model_fit.py`, `model_bench.py`), the datasheet's table generator, the plot scripts, the record scripts behind `make mismatch` and `make crossings`, and the layout picture's renderer |

@@ -106,6 +106,20 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **PSRR at 10 kHz fell from 56.3 dB (schematic) to 48.8 dB (extracted, ss_cold)**, and the 10 MHz square wave's ripple rose from 0.12 to 0.47 mV, both still far inside their limits. VREF couples only 4.5 fF to VDD (the rest of its 620 fF is to VSS), which is about -67 dB against C_F at any frequency, so the loss is in the drawn devices' low-frequency rejection, not in the wiring. It was not traced further.
 
+**Restart from VBP dead lands from above.** With VBP forced to VDD at constant supply, the kick releases about 0.7 us after VBP passes its running value: the comparator node charges to about 1.2 V while the kick is armed and falls on about 45 fF. By then the kick has pulled VBP 180 mV below its running value, node a (M1's gate with the M1/M2 array, about 40 pF) starts near 0 V and must be recharged, and the copies run at about 2.5 I0 while MR's gate overshoots to 1.2 V (0.94 V running); the recovery then follows the generator's slow mode, which has three slow nodes (VBP, node a, MR's gate, about 2 to 2.5 us each against a loop gain near 0.5). Three attempts (`restart`, ff_hot): a larger comparison mirror cured the lag but lost the brown-out re-arm at fs, 27 C; a 2 x 2 um comparator MIM (drawn; a first stub left its top plate floating, which LVS caught) read 40.06 us extracted at 125 C and slowed restart_vbnc_dead to 44.4 us; adding a weaker kick (L 4.5) read 34.8 us on the schematic but could not be drawn in the start-up's channel without re-planning it (the script's metal2 check refused it). None kept; the row is open with 42.0 us (extracted).
+
+**The third attempt at sigma(I0) traded it for the restart.** The kit's mismatch is a threshold shift scaled by 1/sqrt(WL), and the mirror reference's offset enters the copy ratio, the A/B ratio and M4's current at once (5.35% of I0 per mV, against 1.52 for the copy itself, from 1 mV in series with each gate of an `igen` deck, schematic). A PMOS unit made of two W=10 L=20 devices in series halves a copy's error at the same gate area over gm, but needs about 0.17 V more drain-source voltage than VBPC leaves: at tt it ran in triode and let the cascodes' mismatch through (1.22%), and `headroom` read -327 mV at ss_cold. Doubling the generator core (two units each in branches A and B, 32 M2 units) brought sigma to 0.98% (30 samples, tt, schematic) and even met restart_vbnc_dead and restart_latched at ss_cold and ff_hot, but the kick then released with MR's gate low and the dead-VBP and dead-VBPC restarts at ss_cold took 42 to 63 us; keeping MR's gate area did not cure it. Not kept: the row stays open with 1.26% (extracted).
+
+## The model
+
+**A least-squares quadratic left 1.6 mV at 125 C.** The first-order curve (CCEN low) bends more than a quadratic at its hot end, so the model fitted by least squares missed the extracted transistors by 1.62 mV at 125 C, tt. Fix: the minimax quadratic (Lawson's iteration), 0.89 mV at tt and at most 0.91 mV over the corners (`model`, extracted). The supply current's quadratic missed the leakage rise at 125 C by 0.128 uA the same way; minimax brought it to 0.065 uA.
+
+**A first-order envelope of the supply gain put its pole at 18 Hz.** The transistors' supply gain rises from -69 dB to a peak of -34 dB near 300 kHz and falls again to -53 dB at 10 MHz; a first-order curve is monotonic between its DC and high-frequency gains, so one that never lies below the transistors' had to rise from the first decade, and its rejection at 10 kHz read 15 dB worse than the transistors'. Fix: A0 at 10 Hz, AINF at the peak, and the pole set so that the gain at 10 kHz, where the specification sets the rejection, is the transistors'. Cost: the model over-states the ripple above the peak (18 to 19 dB at 10 MHz) and under-states it by up to 2.3 dB near 3 kHz; both are printed.
+
+**A DC supply sweep from 0 V took ten minutes.** Every point of every DC sweep of the extracted reference falls back from Newton to gmin stepping (the `drift` bench's sweeps do too), and a sweep up from 0 V through the start-up region took over ten minutes at one corner. Fix: the `model` bench sweeps the supply down from above the range, and a short Newton try (`itl2=10`) before the gmin fallback halves the time of its DC points; the whole `model` run takes about 4.5 minutes a corner.
+
+**The fit stopped at ff_hot**: the supply sweep started at the corner's own 1.95 V, which the 1 ohm feed lowers by 15 uV, and the fit refuses a sweep that does not span the corner supply. Fix: the sweep starts at 2.0 V.
+
 ## Benches and kit traps
 
 **A false CCEN-off current in the toggle transient.** Trapezoidal integration rang on the clamped gate node against the ideal VREF and PA sources. Fix: `method=gear` in that bench.

@@ -21,4 +21,10 @@ old characteristics
 <!-- generated: pending begin -->
 <!-- generated: pending end -->
 
+<!-- generated: noise begin -->
+<!-- generated: noise end -->
+
+<!-- generated: params begin -->
+<!-- generated: params end -->
+
 Text below the tables stays.
