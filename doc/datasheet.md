@@ -152,7 +152,7 @@ The density at 10 kHz is highest at ff_hot (125 C), above the plan's 300 nV/sqrt
 
 ![Start-up from a 10 us supply ramp at each corner](startup.png)
 
-From a supply ramped from 0 to VDD in 10 us, a start-up circuit kicks every bias line that can stay dead and turns itself off once a copy of the unit current flows through both cascodes; VREF then settles within 1% in the time of the row `startup` (at most 40 us over every corner and -40, 27 and 125 C). The slow tail after the first 10 us is the current generator's own slow mode. A brown-out to 1.0 V for 20 us re-arms the kick, and VREF is back within 1% within the time of `brownout_restart` after the supply returns. Below about 1.35 V (the model's VON below) VREF is not within 1% of its value; at 1.0 V it sits near 0.5 V (tt, downward DC sweep of the `model` bench, extracted), so a circuit that uses VREF should be held off until the supply has been above 1.7 V for 40 us. Three restarts from dead bias lines at constant supply take 42 to 49 us at 125 C and are open (see the last table).
+From a supply ramped from 0 to VDD in 10 us, a start-up circuit kicks every bias line that can stay dead and turns itself off once a copy of the unit current flows through both cascodes; VREF then settles within 1% in the time of the row `startup` (at most 40 us over every corner and -40, 27 and 125 C). VREF overshoots after the ramp, to about 0.93 V at tt (about 12% high, in the plot), and settles to its value from above; that slow tail is the current generator's own slow mode. A brown-out to 1.0 V for 20 us re-arms the kick, and VREF is back within 1% within the time of `brownout_restart` after the supply returns. Below about 1.35 V (the model's VON below) VREF is not within 1% of its value; at 1.0 V it sits near 0.5 V (tt, downward DC sweep of the `model` bench, extracted), so a circuit that uses VREF should be held off until the supply has been above 1.7 V for 40 us. Three restarts from dead bias lines at constant supply take 42 to 49 us at 125 C and are open (see the last table).
 
 ## Area and layout
 
@@ -263,7 +263,7 @@ bunting_vref #(`BUNTING_VREF_TT) u_vref (
 - Files: `model/bunting_vref.sv` and one of `model/params/bunting_vref_{tt,ss_cold,ff_hot,sf,fs}.svh`, each defining the macro `BUNTING_VREF_<CORNER>`. Each file was fitted at its corner's supply (VDD_NOM) and is valid over the whole temperature range there; supply deviations go through the first-order rejection.
 - Time: the module has `timescale 1ns / 1ps`. It updates on every change of an input and every `TSTEP_NS` (10 ns unless you pass it) between; the supply path is exact for a supply held between updates, so drive VDD at or above that rate for ripple.
 - The model stops at time 0 (`$fatal`) if it is given no parameter list. CCEN at x or z counts as high and is reported once; no output is ever x or z.
-- What it leaves out: noise; the load on VREF (it gives the unloaded output); the start-up circuit's current during the kick; the time the correction takes to switch after a CCEN edge (the model switches at once; `curv_toggle` checks the transistors' correction currents 1 us before each next edge only); VREF between 0 and its value at supplies below VON (the model gives 0); the slow tail of the start-up beyond a single time constant; the supply path's dependence on temperature.
+- What it leaves out: noise; the load on VREF (it gives the unloaded output); the start-up circuit's current during the kick; the time the correction takes to switch after a CCEN edge (the model switches at once; `curv_toggle` checks the transistors' correction currents 1 us before each next edge only); VREF between 0 and its value at supplies below VON (the model gives 0); the start-up's overshoot (the model rises from 0 with one time constant, chosen so that its 50% and 1% times are the transistors', and never overshoots); the supply path's dependence on temperature.
 
 ## What is not yet met
 
