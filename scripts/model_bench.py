@@ -114,7 +114,7 @@ def main():
 
     run_spice(work, compose_deck(root, header, netlist))
     try:
-        f, re_h, im_h = mf.read_wrdata(work / "model_ac.dat", 1, 10)
+        f, re_h, im_h = mf.read_wrdata(work / "model_ac.dat", 1, 10, complex_vectors=True)
         t_r, vdd_r, vref_r = mf.read_wrdata(work / "model_ramp.dat", 2, 50)
         v_s, vdd_s, vref_s, isup_s = mf.read_wrdata(work / "model_supply.dat", 3, 10)
         temps, _, v_on, isup_on = mf.read_wrdata(work / "model_temp_on.dat", 3, 20)

@@ -12,7 +12,11 @@ The model's equations are in model/bunting_vref.sv and doc/datasheet.md:
   IDD   = I0 + IT1 dT + IT2 dT^2 + IV u + en (IGC SC sp_c + IGH SH sp_h)
 """
 import math
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plotdata  # noqa: E402
 
 T0 = 27.0            # C, centre of the polynomials
 T_SPLIT = 50.0       # C, cold correction fitted below, hot above
@@ -52,46 +56,14 @@ class FitError(Exception):
 
 # ---- readers ---------------------------------------------------------------
 
-def read_wrdata(path, pairs, min_rows=5):
-    """Columns of an ngspice wrdata file of `pairs` vectors: [scale, v1, v2, ...].
-
-    wrdata writes the scale before every vector; each copy must agree.
-    A complex vector counts as two columns (real, imaginary) after its scale.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(w) for w in words]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number: {line!r}")
-        if any(math.isnan(v) or math.isinf(v) for v in values):
-            raise FitError(f"{path}:{number}: not finite: {line!r}")
-        rows.append(values)
-    if len(rows) < min_rows:
-        raise FitError(f"{path}: {len(rows)} rows, need at least {min_rows}")
-    width = len(rows[0])
-    if any(len(r) != width for r in rows):
-        raise FitError(f"{path}: rows of unequal length")
-    columns = list(zip(*rows))
-    if width == 2 * pairs:
-        step = 2
-    elif width == 3 and pairs == 1:
-        step = 3          # one complex vector: scale, real, imaginary
-    else:
-        raise FitError(f"{path}: {width} columns for {pairs} vectors")
-    scale = columns[0]
-    out = [list(scale)]
-    for k in range(0, width, step):
-        if k and any(abs(a - b) > 1e-9 * max(1.0, abs(a)) for a, b in zip(columns[k], scale)):
-            raise FitError(f"{path}: scale columns disagree")
-        out.extend(list(c) for c in columns[k + 1:k + step])
-    return out
+def read_wrdata(path, vectors, min_rows=5, complex_vectors=False):
+    """[scale, v1, v2, ...] of an ngspice wrdata file (scripts/plotdata.py reads it);
+    a complex vector gives its real and imaginary parts."""
+    try:
+        scale, values = plotdata.read_wrdata(str(path), vectors, min_rows, complex_vectors)
+    except plotdata.DataError as error:
+        raise FitError(str(error)) from None
+    return [scale, *values]
 
 
 # ---- small linear algebra ---------------------------------------------------

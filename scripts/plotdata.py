@@ -1,8 +1,10 @@
-"""Readers and styles shared by the datasheet's curves (scripts/plot_*.py).
+"""Readers and styles shared by the datasheet's curves (scripts/plot_*.py); the model's fit
+(scripts/model_fit.py) reads its data files with the same reader.
 
 Standard library only, so that the readers can be tested without matplotlib.
 An ngspice `wrdata` file of N real vectors holds 2 N columns a line: the scale (temperature,
-time or frequency) and the vector, for each vector in turn.
+time or frequency) and the vector, for each vector in turn; a complex vector holds three:
+the scale, the real part and the imaginary part.
 """
 import math
 import os
@@ -29,34 +31,38 @@ class DataError(Exception):
     """A data file that is missing, short or garbled."""
 
 
-def read_wrdata(path, vectors, min_points):
-    """The scale and the vectors of a wrdata file of `vectors` real vectors.
+def read_wrdata(path, vectors, min_points, complex_vectors=False):
+    """The scale and the vectors of a wrdata file of `vectors` real (or complex) vectors.
 
-    Returns (scale, [vector, ...]) as lists of floats. Fails on a missing file, a line with
-    another column count or a word that is not a finite number, scale columns that disagree,
-    or fewer than `min_points` lines.
+    Returns (scale, [vector, ...]) as lists of floats; a complex vector gives two lists, its
+    real and its imaginary part. Fails on a missing file, a line with another column count
+    or a word that is not a finite number, scale columns that disagree, or fewer than
+    `min_points` lines.
     """
+    step = 3 if complex_vectors else 2
+    parts = step - 1
     if not os.path.isfile(path):
         raise DataError(f"{path}: no such file (run the bench first)")
-    scale, values = [], [[] for _ in range(vectors)]
+    scale, values = [], [[] for _ in range(parts * vectors)]
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 2 * vectors:
-                raise DataError(f"{path}:{number}: expected {2 * vectors} columns, got {len(words)}: {line.strip()!r}")
+            if len(words) != step * vectors:
+                raise DataError(f"{path}:{number}: expected {step * vectors} columns, got {len(words)}: {line.strip()!r}")
             try:
                 numbers = [float(word) for word in words]
             except ValueError:
                 raise DataError(f"{path}:{number}: not a number: {line.strip()!r}") from None
             if not all(math.isfinite(x) for x in numbers):
                 raise DataError(f"{path}:{number}: not a finite number: {line.strip()!r}")
-            if any(numbers[2 * k] != numbers[0] for k in range(vectors)):
+            if any(numbers[step * k] != numbers[0] for k in range(vectors)):
                 raise DataError(f"{path}:{number}: the scale columns differ: {line.strip()!r}")
             scale.append(numbers[0])
             for k in range(vectors):
-                values[k].append(numbers[2 * k + 1])
+                for j in range(parts):
+                    values[parts * k + j].append(numbers[step * k + 1 + j])
     if len(scale) < min_points:
         raise DataError(f"{path}: too few points ({len(scale)}, at least {min_points} needed)")
     return scale, values

@@ -161,6 +161,12 @@ class Files(unittest.TestCase):
                 mf.read_wrdata(Path(d) / "none.dat", 2)
             with self.assertRaises(mf.FitError):
                 mf.read_wrdata(good, 3)
+            ac = Path(d) / "ac.dat"
+            ac.write_text("".join(f" {10 ** k} {0.1 * k} {-0.2 * k}\n" for k in range(6)))
+            f, re, im = mf.read_wrdata(ac, 1, complex_vectors=True)
+            self.assertEqual((f[3], re[3], im[3]), (1000.0, 0.1 * 3, -0.2 * 3))
+            with self.assertRaises(mf.FitError):
+                mf.read_wrdata(ac, 1)
 
 
 if __name__ == "__main__":
