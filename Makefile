@@ -6,15 +6,16 @@ SIM := signoff sim $(CONFIG)
 BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings mismatch plots datasheet datasheet-check model clean
+.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings wake mismatch plots datasheet datasheet-check model clean
 
 all: run
 
-# run the reference at typical
-run:
-	$(SIM) vref --corner tt
+# draw the reference, then run it at typical on the extracted netlist: VREF, drift, supply current, wake
+run: layout
+	$(SIM) vref --corner tt --samples 0
 	$(SIM) drift --corner tt
 	$(SIM) iq --corner tt
+	$(SIM) wake --corner tt
 
 # draw every block, then the top, into build/layout
 layout: build/layout/bunting_vref.gds
@@ -67,9 +68,12 @@ model-tb-tests:
 script-tests:
 	python3 -m unittest discover -s tests/py -v
 
+# each configuration's whole run, then the time that each of its benches took, a failed run too
 signoff:
-	signoff run $(LAYOUT_CONFIG)
-	signoff run $(CONFIG)
+	status=0; signoff run $(LAYOUT_CONFIG) || status=$$?; \
+	  python3 scripts/bench_times.py build/signoff/bunting_vref_layout || status=1; exit $$status
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	  python3 scripts/bench_times.py build/signoff/bunting_vref || status=1; exit $$status
 
 # stands in for the headroom row, whose VDSAT readings have device names only in the schematic
 headroom-schematic:
@@ -83,6 +87,11 @@ pending:
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md (outside CI)
 crossings:
 	python3 scripts/crossings.py
+
+# the wake benches at five corners on the extracted reference, the long cases too, into doc/wake.md (outside CI)
+WAKE_JOBS ?= 4
+wake: layout
+	python3 scripts/wake.py $(WAKE_JOBS)
 
 # 300 samples of vref and 100 of drift at tt, recorded in doc/error-budget.md (outside CI)
 mismatch:

@@ -11,7 +11,7 @@ alterparam ccen_on=0
 reset
 dc temp -40 125 5
 
-* check the reference ran at every point
+* check the reference ran at every point of both sweeps
 setplot dc1
 wrdata drift_on.dat v(tsense) v(vref)
 let alive_vref = v(vref)
@@ -26,6 +26,10 @@ set figure = tc_ppm
 source benches/measure/drift.ctl
 setplot dc2
 wrdata drift_off.dat v(tsense) v(vref)
+let alive_vref = v(vref)
+let alive_kick = v(xdut.xstart.kick)
+let alive_sense = v(xdut.xstart.sense) - 0.9
+source benches/measure/alive.ctl
 let mt = v(tsense)
 let mv = v(vref)
 set figure = tc_ppm_off

@@ -9,15 +9,15 @@ op
 let alive_vref = v(vref)
 let alive_kick = v(xdut.xstart.kick)
 let alive_sense = v(xdut.xstart.sense) - 0.9
-tran 0.2n 6u 0 0.2n
+tran 1n 40u 0 1n
 
-* peak-to-peak once the mean has settled
+* peak-to-peak once the generator's slow mode has settled on the wave's mean
 setplot op1
 source benches/measure/alive.ctl
 setplot tran1
 let mv = v(vref)
-let ptp_from = 4u
-let ptp_to = 6u
+let ptp_from = 38u
+let ptp_to = 40u
 set figure = vpp_mv
 source benches/measure/ptp.ctl
 .endc

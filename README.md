@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on this kind of mach
 
 ## Commands
 
-Run the reference at typical (prints VREF, its drift over temperature and the supply current):
+Draw the layout, then run the reference at typical on the extracted netlist (prints VREF, its drift over temperature, the supply current and the wake after supply ramps and dips):
 
     make
 
@@ -119,7 +119,7 @@ Run what CI runs (the short tests of the bench measurement scripts, of the recor
 
     make test
 
-Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt, into `doc/error-budget.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`).
+Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt, into `doc/error-budget.md`), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`) and `make wake` (the wake benches at the five corners on the extracted reference, with a 1 ms ramp and a slow sag that CI does not run, into `doc/wake.md`).
 
 Fit the model at each corner on the extracted reference and write its parameter files into `model/params/` (about 5 minutes; commit the files):
 

@@ -104,7 +104,7 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The extracted bias lines carry 0.3 to 0.65 pF of wiring** (VBP 650 fF, mostly to VDD over the PMOS rows; VBPC 369, VBNC 318, VBN 281 fF), against the 20 fF estimated for the schematic. This is about 1% of VBP's 50 pF of gate, so it does not by itself explain why `restart_vbp_dead` went from 38.4 us (schematic) to 41.9 us at ff_hot, 125 C; the generator's slow mode, which sets the other two restart misses, also moves with the drawn fingers. The row is open with its extracted figure.
 
-**PSRR at 10 kHz fell from 56.3 dB (schematic) to 48.8 dB (extracted, ss_cold)**, and the 10 MHz square wave's ripple rose from 0.12 to 0.47 mV, both still far inside their limits. VREF couples only 4.5 fF to VDD (the rest of its 620 fF is to VSS), which is about -67 dB against C_F at any frequency, so the loss is in the drawn devices' low-frequency rejection, not in the wiring. It was not traced further.
+**PSRR at 10 kHz fell from 56.3 dB (schematic) to 48.8 dB (extracted, ss_cold)**, and the 10 MHz square wave's ripple rose from 0.12 to 0.47 mV, both still inside their limits. VREF itself couples only 4.5 fF to VDD, and an earlier reading of that figure put the loss in the drawn devices. That reading was wrong: the loss is in the wiring of the bias lines. Taking one wiring capacitance, the 65 fF from VBP to VSS, out of the extracted netlist raises PSRR at 10 kHz from 48.8 to 53.9 dB (`psrr`, ss_cold): VBP is meant to follow VDD (its decoupler goes to VDD), and a capacitance to VSS makes the loop's PMOS units see part of the supply ripple as gate drive. Fix, for the next drawing of the generator: a VDD-tied shield (n-well or metal2 on VDD) under VBP's tracks and spine, and a project row of at least 50 dB at every corner, extracted (`psrr_budget`).
 
 **Restart from VBP dead lands from above.** With VBP forced to VDD at constant supply, the kick releases about 0.7 us after VBP passes its running value: the comparator node charges to about 1.2 V while the kick is armed and falls on about 45 fF. By then the kick has pulled VBP 180 mV below its running value, node a (M1's gate with the M1/M2 array, about 40 pF) starts near 0 V and must be recharged, and the copies run at about 2.5 I0 while MR's gate overshoots to 1.2 V (0.94 V running); the recovery then follows the generator's slow mode, which has three slow nodes (VBP, node a, MR's gate, about 2 to 2.5 us each against a loop gain near 0.5). Three attempts (`restart`, ff_hot): a larger comparison mirror cured the lag but lost the brown-out re-arm at fs, 27 C; a 2 x 2 um comparator MIM (drawn; a first stub left its top plate floating, which LVS caught) read 40.06 us extracted at 125 C and slowed restart_vbnc_dead to 44.4 us; adding a weaker kick (L 4.5) read 34.8 us on the schematic but could not be drawn in the start-up's channel without re-planning it (the script's metal2 check refused it). None kept; the row is open with 42.0 us (extracted).
 
