@@ -49,14 +49,17 @@ model-tb:
 	    || { echo "model-tb: the bench stopped before its figures"; exit 1; }
 
 # the model's parameter files, one a corner, into model/params: the `model` bench's
-# fit on the extracted reference at each corner, MODEL_JOBS at a time
+# fit on the extracted reference at each corner, MODEL_JOBS at a time. A fit counts once the
+# bench has printed its figures and written the file; its row on the committed files may
+# still miss, because those are the files being replaced.
 MODEL_CORNERS := tt ss_cold ff_hot sf fs
 MODEL_JOBS ?= 5
 
 model: layout
 	mkdir -p build/model model/params
 	for c in $(MODEL_CORNERS); do echo $$c; done | \
-	  xargs -P $(MODEL_JOBS) -n 1 sh -c '$(SIM) model --corner "$$0" -j 1 --out "build/model/$$0" > "build/model/$$0.log" 2>&1 \
+	  xargs -P $(MODEL_JOBS) -n 1 sh -c 'rm -rf "build/model/$$0"; $(SIM) model --corner "$$0" -j 1 --out "build/model/$$0" > "build/model/$$0.log" 2>&1; \
+	    grep -q "^model $$0: err_max_mv=" "build/model/$$0.log" && test -s "build/model/$$0/spec/model/$$0/bunting_vref_$$0.svh" \
 	    && cp "build/model/$$0/spec/model/$$0/bunting_vref_$$0.svh" model/params/ && echo "fitted at $$0" \
 	    || { tail -20 "build/model/$$0.log"; echo "model: fit at $$0 failed"; exit 1; }'
 

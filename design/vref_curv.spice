@@ -93,7 +93,7 @@ xthp gh ccb nh VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xclh gh CCEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp: output gate to VDD when CCEN low
 
 * sink I_cold from VREF: the first-order curve is a bowl, so the cold end is pulled down
-xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=6 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ g_c = 13/36: about 0.16 mV/K below the cold break, from a two-piece fit to the first-order curve at tt
+xoc1 VREF gc VSS VSS sky130_fd_pr__nfet_01v8 w=7.8 l=6 ad=2.262 as=2.262 pd=16.78 ps=16.78 $ g_c = 7.8/36 in three 2.6 um fingers: set on the extracted reference, whose first-order bowl is shallower with the stacked M4 (6.5 mV against 9.5)
 
 * source I_hot into PA: pulls the hot end down
 xoh1 PA gh VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ g_h = 36/24 in three 12 um fingers, as wide as the diode's: set on the extracted reference, whose first-order hot end rises 3 mV less at 125 C than the schematic's

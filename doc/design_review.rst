@@ -277,3 +277,67 @@ The model (``model/bunting_vref.sv``) was fitted at each corner by the ``model``
      - The ``model`` bench also runs the committed file of its corner against the transistors
      - ``model_params_current`` (``model.err_committed_mv``, at most 3 mV) at every corner
      - 0.885 to 0.910 mV (model against extracted)
+
+Wake review: the drawn reference after supply events
+-----------------------------------------------------
+
+The drawn reference was run through supply ramps and dips, and its generator loop and benches were read again. Each finding below comes with the case that shows it; figures are from ``signoff run signoff/bunting_vref.toml`` at the five corners on the extracted netlist unless the row says otherwise, and the ``before`` figures are from the same benches on the extracted reference before the generator was changed.
+
+.. list-table:: Wake review
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result today (extracted)
+   * - W1
+     - A 100 us supply ramp leaves VREF 14 to 16% low at the ramp's end and settled only 41 to 63 us later: the kick releases at 1.0 to 1.26 V, and the generator then climbs along a 14 us slow mode
+     - high
+     - The generator's slow mode cut to about 4.5 us (return ratio 0.29 to 0.38, see W3); a start-up that holds the generator until the supply can carry it was tried twice and not kept (``doc/design-notes.md``)
+     - ``wake_settle`` (``wake``: ramps from 0 of 1, 10 and 100 us, dips to 1.0 and 0.6 V for 20 us and to 0 V for 5 us; at most 20 us), ``make wake`` for a 1 ms ramp and a slow sag
+     - Met: at most 19.3 us (ss_cold, -40 C, the 100 us ramp); before, 35 to 45 us, the 100 us ramp never within its record. ``make wake``'s long cases are in ``doc/wake.md``
+   * - W2
+     - Dips to 1.0, 0.6 and 0 V, and ramps of 1 and 10 us, overshoot by 10 to 62%: the comparison node's 35 fF holds the kick on after the supply returns, every PMOS copy is overdriven, VG rises and the PTAT stage's output charges VREF
+     - high
+     - Open: the kick's strength alone trades dip peaks against ramp settling, and a kick limited by an uncascoded-copy comparison needs a reference that the long pull-up chain cannot give (two attempts, ``doc/design-notes.md``)
+     - ``wake_peak`` (at most 5%)
+     - Open: 20.7 to 69.5% (ff_hot, 27 C; the dips); before, 20 to 62% (``signoff/pending``)
+   * - W3
+     - The generator's return ratio was 0.69 to 0.73, 3 dB from latching, with a slow mode of 14.5 us; every DC point needs gmin stepping; ``stab`` covered neither this loop nor CCEN low
+     - medium
+     - M4 stacked on MR's drain node x and MR one unit of M4's size, the VBNC diode's current into x as well: MR's overdrive is n VX + VOV4 and a rise of I0 is partly taken back from M2
+     - ``return_ratio`` (``igen``: 1 less a current drawn from VBP over its effect on a unit copy; at most 0.5); the output loop's phase margin is not yet measured (its break needs a port of the PTAT stage)
+     - Met: 0.30 to 0.38 at the five corners (0.71 at tt before); ``igen`` 30-sample sigma(I0) 0.96% (1.26% before), I0 / T^0.19 within 2.6 to 3.2%; DC points still need gmin stepping (set by the start-up's sense path and the other blocks, not by the generator)
+   * - W4
+     - PSRR at 10 kHz is 48.8 dB extracted against 59.7 on the schematic (ss_cold); taking the 65 fF from VBP to VSS out of the extracted netlist gives 53.9 dB
+     - medium
+     - VBP's tracks between VDD guard tracks over a VDD plate in the generator, CTAT stage, correction block, start-up and top channels; the generator's, CTAT stage's and start-up's port spines ordered VSS, VDD, VBP: VBP to VSS 23 fF (65 fF before)
+     - ``psrr_budget`` (at least 50 dB at every corner)
+     - Met: 58.8 dB at ss_cold, 58.8 to 65.1 dB at the five corners (48.8 dB before)
+   * - W5
+     - ``vref`` read VREF 1.96 mV above its settled value, ``iq`` 1.3% high, ``ripple`` measured before the slow mode had settled, ``drift`` checked the running state only with CCEN high
+     - medium
+     - ``vref`` and ``iq`` run 150 us and refuse a record whose VREF moves more than 0.05 mV over its last 20 us (``benches/measure/steady.ctl``); ``ripple`` reads 38 to 40 us after the wave starts; ``drift`` checks both sweeps
+     - the measure tests ``tests/cases/measure_steady_*``; every run of those benches
+     - ``vref`` reads 827.05 mV at tt and moves under 0.05 mV over its last 20 us at every corner and sample; ``iq`` 13.74 uA; ripple at most 0.42 mV
+   * - W6
+     - The model's drift shape, start-up and update (23.8 against 18.1 ppm/C at tt; no overshoot; a free-running 10 ns update)
+     - medium
+     - Not yet done: the model is refitted to the changed generator but not rebuilt
+     - ``model`` and ``model_tb``
+     - Open: the model's drift is now 16.4 against the transistors' 16.9 ppm/C at tt, because the transistors' curve changed; its start-up, overshoot and update are unchanged, and the Icarus bench has no slow-ramp or dip case yet
+   * - W7
+     - CTAT M33 and M34 halves drawn in two orientations; area 83,750 um^2
+     - low
+     - M33 and M34 halves drawn with every source on the left; the area is not yet reduced
+     - LVS; ``area_budget`` (at most 50,000 um^2) in the layout run
+     - LVS matched with one orientation; area 84,968 um^2 (open, ``signoff/pending``)
+   * - m1
+     - Leaving ``unit_current_sigma`` pending was unnecessary: the breakpoint copies need their matching (the hot break moves about 3.3 K per 1% of copy error)
+     - minor
+     - The row stays at 1%; the generator's loop units and the breakpoint copies keep their size
+     - ``unit_current_sigma`` (30 samples, tt)
+     - Met: 0.96% (1.26% before), with the generator's loop units and the breakpoint copies unchanged in size

@@ -132,6 +132,9 @@ foreach {cell inst} $rowb {
 }
 set k 0
 foreach net {VDD VBP VBPC VBN VBNC VG VSS VREF} { spine $net [expr {[um -2] - [incr k] * 200}] }
+# shield VBP on VDD in both channels: a metal2 plate under VDD, VBP and VBPC
+plate ga {VBP VBPC} VDD
+plate gb {VBP VBPC} VDD
 tracks
 
 # top ports and bias lines labelled on short metal3 ends left of the spines

@@ -232,6 +232,37 @@ proc tracks {} {
     }
 }
 
+# shield a channel's tracks of the given nets with a metal2 plate on the tie net, from the lowest
+# of those tracks to the highest and as long as their spans, joined by via2 at the ends of the
+# tie net's track (which must lie on one edge)
+proc plate {chan nets tie} {
+    global span seg2
+    set xs {}
+    set ys {}
+    foreach n [concat $nets [list $tie]] {
+        lappend ys [ty $chan $n]
+        lappend xs {*}$span($chan,$n)
+    }
+    set xs [lsort -integer $xs]
+    set ys [lsort -integer $ys]
+    set x1 [expr {[lindex $xs 0] - 50}]
+    set x2 [expr {[lindex $xs end] + 50}]
+    set y1 [expr {[lindex $ys 0] - 50}]
+    set y2 [expr {[lindex $ys end] + 50}]
+    rect metal2 $x1 $y1 $x2 $y2
+    set tx [lsort -integer $span($chan,$tie)]
+    foreach x [list [lindex $tx 0] [lindex $tx end]] { via via2 $x [ty $chan $tie] }
+    lappend seg2 [list $tie $x1 $y1 $x2 $y2]
+}
+
+# x of a port's spine: VSS's first, then VDD's, then the others in the subcircuit's order, so
+# that VBP's spine and the top's stub on it run between VDD's and VBPC's
+proc portx {n} {
+    global order
+    set place [concat VSS VDD [lsearch -all -inline -not -regexp $order {^VDD$|^VSS$}]]
+    expr {[um 1] + [lsearch $place $n] * 200}
+}
+
 # a port label on metal4 at the top of its spine
 proc pin {net x y n} {
     box values [expr {$x - 40}] [expr {$y - 80}] [expr {$x + 40}] $y

@@ -84,11 +84,11 @@ foreach m {xs1 xs2 xs3 xs4 xs5} { gate $m c1 g }
 foreach m {dsb dsa} { gate $m c1 VSS }
 sd xt1 c1 {- d} up
 
-# place the diode row: the cold output and its diodes at the left, then the J array between
+# place the diode row: the cold output and its diodes at the left (the diodes the tallest), then the J array between
 # dummies, cold and hot copies alternating on both sides of the three J units at the centre
 set yr2 [expr {$y + 60}]
 set x $x0
-set x [expr {[mos xoc1 nfet 4.33 6 3 $x $yr2] + 100}]
+set x [expr {[mos xoc1 nfet 2.6 6 3 $x $yr2] + 100}]
 foreach m {xdc1 xdc2 xdc3} { set x [expr {[mos $m nfet 4 6 3 $x $yr2] + 100}] }
 sd2 xoc1 c1 VREF VSS
 foreach m {xdc1 xdc2 xdc3} { sd2 $m c1 nc VSS }
@@ -104,7 +104,7 @@ foreach m $junits {
     incr k
 }
 dummy dj2 nfet 4 12 1 [expr {$xj + 13 * $jpitch}] $yr2 c1 VSS
-set r2top [top xoc1]
+set r2top [top xdc1]
 
 # collect the diode gates from below, logic and cascode sources and drains from above
 set y [chan c2 [expr {$r2top + 60}] {{d gc gb} {nc} {VSS} {nh} {nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4 gh rb} {VDD ccb}}]
@@ -241,12 +241,14 @@ foreach m {du1 du2} { sdrail $m VDD $ynm {VDD VDD} }
 set ynu [expr {[top xpc1] + 100}]
 foreach m {du1 du2} { gaterail $m VDD [expr {$ynu + 17}] }
 
-# take the I0 gates to a track level with the top well strip
-set y [chan c6 [expr {$ynu - 73}] {{VBP}}]
+# take the I0 gates to a track between two VDD guards, the lower one level with the top well
+# strip, the upper one in a channel of its own
+set y [chan c6 [expr {$ynu - 73}] {{VDD} {VBP}}]
+set y [chan c6g $y {VDD}]
 foreach m $units { gate $m c6 VBP }
 
 # draw the substrate ring and strips
-set ytop [expr {$ynu + 280}]
+set ytop [expr {$y - 7}]
 set xring [expr {$xe + 750}]
 ring p 0 0 $xring $ytop
 tapstrip p 0 $yp $xring [expr {$yp + 34}]
@@ -270,7 +272,7 @@ foreach yv [list [expr {$ynu + 17}] [expr {$ynb + 17}]] {
 # raise the port spines at the left, in the order of the subcircuit line
 set order {VDD VSS VBP VBPC VBN VBNC CCEN VREF PA}
 proc px {n} { global order; expr {200 + [lsearch $order $n] * 200} }
-spine VDD [px VDD] $ytop {c2}
+spine VDD [px VDD] $ytop {c2 c6 c6g}
 spine VSS [px VSS] $ytop {c1 c2 c3}
 spine VBP [px VBP] $ytop {c6}
 spine VBPC [px VBPC] $ytop {c5}
@@ -291,6 +293,15 @@ spine gh [strip xclh 0] "" {c2 c4}
 spine ccb [strip xinn 0] "" {c2 c3}
 spine VSS [strip xpd2 1] "" {c3 c4}
 foreach m $junits { spine n[string range $m 1 end] [strip ${m}c 1] "" {c1 c2} }
+
+# shield VBP's track on VDD: the guard tracks as long as it, a metal1 plate from the well
+# strip under all three, the well raised under the upper guard
+lappend span(c6,VDD) {*}$span(c6,VBP)
+lappend span(c6g,VDD) {*}$span(c6,VBP)
+lassign [lsort -integer $span(c6,VBP)] xv1
+set xv2 [lindex [lsort -integer $span(c6,VBP)] end]
+rect metal1 [expr {$xv1 - 50}] [expr {$ynu - 13}] [expr {$xv2 + 50}] [expr {$ytop - 75}]
+rect nwell 170 [expr {$ynu + 130}] [expr {$xw + 200}] [expr {$ytop - 85}]
 
 # label the internal nets
 foreach {n c} {g c1 gb c1 d c1 nc c1 nh c2 gc c2 gh c2 ccb c2 rb c2 \

@@ -72,47 +72,35 @@ foreach m [lrange $units 0 end-1] n [lrange $units 1 end] {
 set yp1 [expr {[top dm1] + 150}]
 
 # second channel: array gates below, sources and drains of the MR/M4 row above
-set y [chan c1 [expr {$yp1 + 80}] {{VDD g4 r41 r42 r43 r44 r45} {VBNC n2 x r1 r2} {VBN a2} {np1 a}}]
+set y [chan c1 [expr {$yp1 + 80}] {{VDD g4 r41} {VBNC n2} {x} {VBN a2} {np1 a}}]
 foreach m {npc nb2 nn2 na2} { gate $m c1 VBNC }
 gate nn1 c1 VBN
 foreach m $units { gate $m c1 a }
 foreach m {dc1 dc2 dm1 dm2} { tiedummy $m [expr {$yp1 + 17}] }
 
-# MR/M4 row: small devices first, then M4 M4 MR M4 MR M4 MR M4 M4 between dummies (common centroid)
+# MR/M4 row: small devices first, then M4 MR M4 between dummies (common centroid), one unit size
 set yr2 [expr {$y + 60}]
 set x $x0
 set x [expr {[mos np nfet 6 6 1 $x $yr2] + 100}]
-set x [expr {[mos nw nfet 1 16 1 $x $yr2] + 100}]
+set x [expr {[mos nw nfet 1 6 1 $x $yr2] + 100}]
 set x [expr {[mos pre nfet 1 2 1 $x $yr2] + 100}]
 set x [expr {[mos nbp nfet 2 0.5 1 $x $yr2] + 100}]
 set x [expr {[mos ab nfet 2 0.5 1 $x $yr2] + 100}]
-set x [expr {[mos dr1 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_1 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_2 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos mr1 nfet 7.2 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_3 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos mr2 nfet 7.2 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_4 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos mr3 nfet 7.2 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_5 nfet 7 20 1 $x $yr2] + 100}]
-set x [expr {[mos m4_6 nfet 7 20 1 $x $yr2] + 100}]
-set xr2 [mos dr2 nfet 7 20 1 $x $yr2]
+set x [expr {[mos dr1 nfet 7 18.5 1 $x $yr2] + 100}]
+set x [expr {[mos m4_1 nfet 7 18.5 1 $x $yr2] + 100}]
+set x [expr {[mos mr1 nfet 7 18.5 1 $x $yr2] + 100}]
+set x [expr {[mos m4_2 nfet 7 18.5 1 $x $yr2] + 100}]
+set xr2 [mos dr2 nfet 7 18.5 1 $x $yr2]
 sd np c1 {np1 -}
-sd nw c1 {VBNC -}
+sd nw c1 {VBNC x}
 sd pre c1 {VDD g4}
 sd nbp c1 {VBN n2}
 sd ab c1 {a2 a}
 sd m4_1 c1 {g4 r41}
-sd m4_2 c1 {r41 r42}
-sd mr1 c1 {x r1}
-sd m4_3 c1 {r42 r43}
-sd mr2 c1 {r1 r2}
-sd m4_4 c1 {r43 r44}
-sd mr3 c1 {r2 -}
-sd m4_5 c1 {r44 r45}
-sd m4_6 c1 {r45 -}
+sd mr1 c1 {x -}
+sd m4_2 c1 {r41 x}
 # tie the VSS sources to the taps over the array row
-foreach m {np nw mr3 m4_6} { tie $m [expr {$yp1 + 17}] {1} }
+foreach m {np mr1} { tie $m [expr {$yp1 + 17}] {1} }
 
 # substrate taps over the MR/M4 row
 set yp2 [expr {[top mr1] + 150}]
@@ -124,7 +112,7 @@ gate nw c2 VBNC
 gate pre c2 VBPC
 gate nbp c2 VBN
 gate ab c2 a
-foreach m {m4_1 m4_2 mr1 m4_3 mr2 m4_4 mr3 m4_5 m4_6} { gate $m c2 g4 }
+foreach m {m4_1 mr1 m4_2} { gate $m c2 g4 }
 foreach m {dr1 dr2} { tiedummy $m [expr {$yp2 + 17}] }
 
 # PMOS row in the well: weak diode and half unit, the cascode row, then the unit row
@@ -164,8 +152,10 @@ foreach m {pw pc1} { tie $m [expr {$yw + 17}] {0} }
 foreach m {p41 pa1 pb1 pn1} { tie $m [expr {$yw + 17}] {0 2} }
 foreach m {dp1 dp2 du1 du2} { tiedummy $m [expr {$yw + 17}] }
 
-# top channel: PMOS gates
-set y [chan c3 [expr {[top pa1] + 60}] {{VBP} {VBPC}}]
+# lay the top channel for the PMOS gates, VBP's track between two VDD guards (the upper one
+# in a channel of its own, as a channel holds one track a net)
+set y [chan c3 [expr {[top pa1] + 60}] {{VBPC} {VDD} {VBP}}]
+set y [chan c3g $y {VDD}]
 gate pw c3 VBPC
 gate pc1 c3 VBP
 foreach m {pc2 p42 pa2 pb2 pn2} { gate $m c3 VBPC }
@@ -175,8 +165,12 @@ foreach m {p41 pa1 pb1 pn1} { gate $m c3 VBP }
 set xe [expr {$xr3 + 250}]
 set yt [expr {$y + 60}]
 ring n [expr {$x0 - 250}] $yw $xe $yt
+# shield the top channel on VDD: a metal1 plate under its tracks, joined to the ring above
+rect metal1 [expr {$x0 - 250}] [expr {[top pa1] + 90}] $xe $yt
 rect nwell [expr {$x0 - 450}] [expr {$yw - 200}] [expr {$xe + 200}] [expr {$yt + 200}]
 tapdrop VDD c2 [expr {$x0 - 233}] [expr {$yw + 17}]
+# carry the well down under the third channel's top level (VBP's track and b1's)
+rect nwell [expr {$x0 - 450}] [expr {[ty c2 VBP] - 150}] [expr {$xe + 200}] [expr {$yw - 200}]
 set ytop [expr {$yt + 400}]
 set xring [expr {max(max($xr1, $xr2) + 200, $xe + 500)}]
 ring p 0 0 $xring $ytop
@@ -184,20 +178,29 @@ tapstrip p 0 $yp1 $xring [expr {$yp1 + 34}]
 tapstrip p 0 $yp2 $xring [expr {$yp2 + 34}]
 tapdrop VSS c0 [um 2] 17
 
-# ports on metal4 spines at the left, in the order of the subcircuit
+# ports on metal4 spines at the left, VBP's between VDD's and VBPC's
 set order {VDD VSS VBP VBPC VBN VBNC}
-foreach n $order { spine $n [expr {[um 1] + [lsearch $order $n] * 200}] $ytop }
+foreach n $order { spine $n [portx $n] $ytop }
 spine np1 [strip npc 1]
 spine a [strip na2 0]
 spine n2 [strip nn1 0]
 spine a2 [strip ab 0]
 spine g4 [strip p42 0]
 spine x [strip mr1 0]
+# shield VBP's spine on VDD: a metal2 strip under it from the first channel up, on the VDD track
+set xs [portx VBP]
+rect metal2 [expr {$xs - 120}] [expr {[ty c0 VBP] + 150}] [expr {$xs + 120}] $ytop
+via via2 $xs [ty c1 VDD]
+lappend seg2 [list VDD [expr {$xs - 120}] [expr {[ty c0 VBP] + 150}] [expr {$xs + 120}] $ytop]
+
+# draw the VDD guards as long as VBP's track
+lappend span(c3,VDD) {*}$span(c3,VBP)
+lappend span(c3g,VDD) {*}$span(c3,VBP)
 foreach {n c} {a c1 a1 c2 a2 c0 b1 c2 b2 c0 c1 c2 g4 c2 n1 c2 n2 c0 np1 c0 pc1 c2 \
-        r1 c1 r2 c1 r41 c1 r42 c1 r43 c1 r44 c1 r45 c1 x c0} {
+        r41 c1 x c0} {
     name $n $c
 }
 tracks
 set k 0
-foreach n $order { pin $n [expr {[um 1] + $k * 200}] $ytop [incr k] }
+foreach n $order { pin $n [portx $n] $ytop [incr k] }
 save vref_igen

@@ -107,11 +107,12 @@ sd xi1p c1 {sense VDD}
 sd xi2p c1 {VDD kick}
 bridge xs1 1 xs2 0 s1
 
-# lay the top channel for the PMOS gates, cmp and sense beside the bias lines
+# lay the top channel for the PMOS gates, cmp and sense beside the bias lines, a VDD guard
+# over VBP's track
 set y [expr {[top xs1] + 100}]
 chan c2s $y {sense}
 chan c2m [expr {$y + 180}] {cmp}
-set y [chan c2 $y {VBPC VBP}]
+set y [chan c2 $y {VBPC VBP VDD}]
 gate xs1 c2 VBP
 gate xs2 c2 VBPC
 gate xi1p c2m cmp
@@ -221,13 +222,13 @@ set xring [expr {$xar + 150}]
 ring p 0 0 $xring $ytop
 tapdrop VSS c0 [expr {$x0 - 233}] 17
 
-# bring the ports up on metal4 spines at the left, in the order of the subcircuit;
+# bring the ports up on metal4 spines at the left, VBP's between VDD's and VBPC's;
 # VBN has no device here and gets a stub
 set order {VDD VSS VBP VBPC VBN VBNC}
 foreach n $order {
-    if {$n ne "VBN"} { spine $n [expr {[um 1] + [lsearch $order $n] * 200}] $ytop }
+    if {$n ne "VBN"} { spine $n [portx $n] $ytop }
 }
-set xv [expr {[um 1] + [lsearch $order VBN] * 200}]
+set xv [portx VBN]
 rect metal4 [expr {$xv - 40}] [expr {$ytop - 400}] [expr {$xv + 40}] $ytop
 spine s2 [expr {$x0 + 600}]
 spine cmp [expr {$x0 + 4400}]
@@ -237,7 +238,9 @@ name s2 c1
 name cmp c1m
 name sense c1
 name kick c1
+# draw the VDD guard as long as VBP's track
+lappend span(c2,VDD) {*}$span(c2,VBP)
 tracks
 set k 0
-foreach n $order { pin $n [expr {[um 1] + [lsearch $order $n] * 200}] $ytop [incr k] }
+foreach n $order { pin $n [portx $n] $ytop [incr k] }
 save vref_startup

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Print the time that each bench of a sign-off run took, from its run folders.
 
-Each run of a bench has a folder build/signoff/NAME/spec/BENCH/RUN with the deck it started
-(run.sp) and the log it wrote last (run.log); the run's time is the gap between the two. One
-ngspice run uses one core, so the sum is also the bench's CPU time. Fails if a configuration
-has no run folder at all, or a run left no log.
+Each run of a bench has a folder build/signoff/NAME/spec/BENCH/RUN, written from the run's start
+(its deck, or the netlist a command bench reads) to its end (the log and data it leaves); the
+run's time is the gap between the oldest and the newest file in it. One ngspice run uses one
+core, so the sum is also the bench's CPU time. Fails if a configuration has no run folder at all,
+or a run left fewer than two files.
 """
 import os
 import sys
@@ -19,14 +20,14 @@ def bench_times(top):
         folder = os.path.join(spec, bench)
         if not os.path.isdir(folder):
             continue
-        runs = [r for r in os.listdir(folder) if os.path.isfile(os.path.join(folder, r, "run.sp"))]
+        runs = [r for r in os.listdir(folder) if os.path.isdir(os.path.join(folder, r))]
         total = 0.0
         for r in runs:
-            deck = os.path.join(folder, r, "run.sp")
-            log = os.path.join(folder, r, "run.log")
-            if not os.path.isfile(log):
-                raise SystemExit(f"bench times: {os.path.join(folder, r)} has no run.log")
-            total += max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+            stamps = [os.path.getmtime(os.path.join(d, f))
+                      for d, _, files in os.walk(os.path.join(folder, r)) for f in files]
+            if len(stamps) < 2:
+                raise SystemExit(f"bench times: {os.path.join(folder, r)} left fewer than two files")
+            total += max(stamps) - min(stamps)
         if runs:
             times[bench] = (len(runs), total)
     if not times:

@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.950000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.072865237e-01 V      first-order curve at T0
-//   TC1       -6.886810552e-05 V/K    linear term
-//   TC2        1.267273061e-06 V/K^2  quadratic term
-//   GC         1.516925439e-04 V/K    cold correction slope
-//   TBC        1.188000000e+01 C      cold breakpoint
-//   SC         2.660000000e+00 K      cold onset width
-//   GH         1.811721133e-04 V/K    hot correction slope
-//   TBH        8.880000000e+01 C      hot breakpoint
-//   SH         1.000000000e-01 K      hot onset width
-//   A0         2.609532050e-04 V/V    DC supply gain
-//   AINF       1.905185540e-02 V/V    supply gain above the pole
-//   FP         6.611851998e+04 Hz     supply pole
-//   VON        1.257671404e+00 V      start threshold
-//   TON_DELAY  2.660057616e-06 s      delay from VON to the settle
-//   TAU_UP     6.751229583e-07 s      settling time constant
-//   I0         1.365443090e-05 A      supply current at T0
-//   IT1        7.898664068e-09 A/K    linear term
-//   IT2        6.326858882e-11 A/K^2  quadratic term
-//   IGC        3.566220976e-09 A/K    cold correction current slope
-//   IGH       -7.914095285e-12 A/K    hot correction current slope
-//   IV         7.683232493e-08 A/V    supply slope
+//   V0         8.095313963e-01 V      first-order curve at T0
+//   TC1       -3.203506652e-05 V/K    linear term
+//   TC2        9.635949952e-07 V/K^2  quadratic term
+//   GC         8.565655074e-05 V/K    cold correction slope
+//   TBC        1.132000000e+01 C      cold breakpoint
+//   SC         2.680000000e+00 K      cold onset width
+//   GH         1.778919708e-04 V/K    hot correction slope
+//   TBH        8.780000000e+01 C      hot breakpoint
+//   SH         1.200000000e-01 K      hot onset width
+//   A0         1.892665019e-04 V/V    DC supply gain
+//   AINF       1.972240489e-02 V/V    supply gain above the pole
+//   FP         3.786095106e+05 Hz     supply pole
+//   VON        1.259385381e+00 V      start threshold
+//   TON_DELAY  2.227963741e-06 s      delay from VON to the settle
+//   TAU_UP     1.342482220e-06 s      settling time constant
+//   I0         1.386431404e-05 A      supply current at T0
+//   IT1        1.127165604e-08 A/K    linear term
+//   IT2        3.362161795e-11 A/K^2  quadratic term
+//   IGC        2.013747967e-09 A/K    cold correction current slope
+//   IGH       -1.050225978e-11 A/K    hot correction current slope
+//   IV         6.998898553e-08 A/V    supply slope
 `define BUNTING_VREF_FF_HOT \
     .CORNER("ff_hot"), \
     .VDD_NOM(1.950000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.072865237e-01), \
-    .TC1(-6.886810552e-05), \
-    .TC2(1.267273061e-06), \
-    .GC(1.516925439e-04), \
-    .TBC(1.188000000e+01), \
-    .SC(2.660000000e+00), \
-    .GH(1.811721133e-04), \
-    .TBH(8.880000000e+01), \
-    .SH(1.000000000e-01), \
-    .A0(2.609532050e-04), \
-    .AINF(1.905185540e-02), \
-    .FP(6.611851998e+04), \
-    .VON(1.257671404e+00), \
-    .TON_DELAY(2.660057616e-06), \
-    .TAU_UP(6.751229583e-07), \
-    .I0(1.365443090e-05), \
-    .IT1(7.898664068e-09), \
-    .IT2(6.326858882e-11), \
-    .IGC(3.566220976e-09), \
-    .IGH(-7.914095285e-12), \
-    .IV(7.683232493e-08)
+    .V0(8.095313963e-01), \
+    .TC1(-3.203506652e-05), \
+    .TC2(9.635949952e-07), \
+    .GC(8.565655074e-05), \
+    .TBC(1.132000000e+01), \
+    .SC(2.680000000e+00), \
+    .GH(1.778919708e-04), \
+    .TBH(8.780000000e+01), \
+    .SH(1.200000000e-01), \
+    .A0(1.892665019e-04), \
+    .AINF(1.972240489e-02), \
+    .FP(3.786095106e+05), \
+    .VON(1.259385381e+00), \
+    .TON_DELAY(2.227963741e-06), \
+    .TAU_UP(1.342482220e-06), \
+    .I0(1.386431404e-05), \
+    .IT1(1.127165604e-08), \
+    .IT2(3.362161795e-11), \
+    .IGC(2.013747967e-09), \
+    .IGH(-1.050225978e-11), \
+    .IV(6.998898553e-08)

@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         7.964597670e-01 V      first-order curve at T0
-//   TC1       -6.437338680e-05 V/K    linear term
-//   TC2        1.272794701e-06 V/K^2  quadratic term
-//   GC         1.471967573e-04 V/K    cold correction slope
-//   TBC        1.128000000e+01 C      cold breakpoint
-//   SC         2.480000000e+00 K      cold onset width
-//   GH         1.769187392e-04 V/K    hot correction slope
-//   TBH        8.988000000e+01 C      hot breakpoint
+//   V0         7.997745803e-01 V      first-order curve at T0
+//   TC1       -2.787092239e-05 V/K    linear term
+//   TC2        9.697270231e-07 V/K^2  quadratic term
+//   GC         8.319324347e-05 V/K    cold correction slope
+//   TBC        1.028000000e+01 C      cold breakpoint
+//   SC         2.460000000e+00 K      cold onset width
+//   GH         1.736923201e-04 V/K    hot correction slope
+//   TBH        8.864000000e+01 C      hot breakpoint
 //   SH         1.000000000e-01 K      hot onset width
-//   A0         3.865765971e-04 V/V    DC supply gain
-//   AINF       1.977911358e-02 V/V    supply gain above the pole
-//   FP         5.867535144e+04 Hz     supply pole
-//   VON        1.390232838e+00 V      start threshold
-//   TON_DELAY  0.000000000e+00 s      delay from VON to the settle
-//   TAU_UP     6.348334005e-06 s      settling time constant
-//   I0         1.355817004e-05 A      supply current at T0
-//   IT1        7.773642232e-09 A/K    linear term
-//   IT2        6.353829288e-11 A/K^2  quadratic term
-//   IGC        3.448268205e-09 A/K    cold correction current slope
-//   IGH       -5.707066161e-12 A/K    hot correction current slope
-//   IV         8.654589427e-08 A/V    supply slope
+//   A0         3.074962827e-04 V/V    DC supply gain
+//   AINF       2.007146427e-02 V/V    supply gain above the pole
+//   FP         1.904914767e+05 Hz     supply pole
+//   VON        1.392781181e+00 V      start threshold
+//   TON_DELAY  1.060411171e-06 s      delay from VON to the settle
+//   TAU_UP     2.099390681e-06 s      settling time constant
+//   I0         1.387246157e-05 A      supply current at T0
+//   IT1        1.082789887e-08 A/K    linear term
+//   IT2        3.548929791e-11 A/K^2  quadratic term
+//   IGC        1.965735179e-09 A/K    cold correction current slope
+//   IGH       -9.257267321e-12 A/K    hot correction current slope
+//   IV         7.936491200e-08 A/V    supply slope
 `define BUNTING_VREF_SF \
     .CORNER("sf"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(7.964597670e-01), \
-    .TC1(-6.437338680e-05), \
-    .TC2(1.272794701e-06), \
-    .GC(1.471967573e-04), \
-    .TBC(1.128000000e+01), \
-    .SC(2.480000000e+00), \
-    .GH(1.769187392e-04), \
-    .TBH(8.988000000e+01), \
+    .V0(7.997745803e-01), \
+    .TC1(-2.787092239e-05), \
+    .TC2(9.697270231e-07), \
+    .GC(8.319324347e-05), \
+    .TBC(1.028000000e+01), \
+    .SC(2.460000000e+00), \
+    .GH(1.736923201e-04), \
+    .TBH(8.864000000e+01), \
     .SH(1.000000000e-01), \
-    .A0(3.865765971e-04), \
-    .AINF(1.977911358e-02), \
-    .FP(5.867535144e+04), \
-    .VON(1.390232838e+00), \
-    .TON_DELAY(0.000000000e+00), \
-    .TAU_UP(6.348334005e-06), \
-    .I0(1.355817004e-05), \
-    .IT1(7.773642232e-09), \
-    .IT2(6.353829288e-11), \
-    .IGC(3.448268205e-09), \
-    .IGH(-5.707066161e-12), \
-    .IV(8.654589427e-08)
+    .A0(3.074962827e-04), \
+    .AINF(2.007146427e-02), \
+    .FP(1.904914767e+05), \
+    .VON(1.392781181e+00), \
+    .TON_DELAY(1.060411171e-06), \
+    .TAU_UP(2.099390681e-06), \
+    .I0(1.387246157e-05), \
+    .IT1(1.082789887e-08), \
+    .IT2(3.548929791e-11), \
+    .IGC(1.965735179e-09), \
+    .IGH(-9.257267321e-12), \
+    .IV(7.936491200e-08)

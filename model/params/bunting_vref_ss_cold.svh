@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.700000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.416977306e-01 V      first-order curve at T0
-//   TC1       -6.159327879e-05 V/K    linear term
-//   TC2        1.280678445e-06 V/K^2  quadratic term
-//   GC         1.468453812e-04 V/K    cold correction slope
-//   TBC        1.108000000e+01 C      cold breakpoint
+//   V0         8.445381080e-01 V      first-order curve at T0
+//   TC1       -2.386621215e-05 V/K    linear term
+//   TC2        9.686941982e-07 V/K^2  quadratic term
+//   GC         7.901756036e-05 V/K    cold correction slope
+//   TBC        1.032000000e+01 C      cold breakpoint
 //   SC         2.380000000e+00 K      cold onset width
-//   GH         1.766918841e-04 V/K    hot correction slope
-//   TBH        9.192000000e+01 C      hot breakpoint
-//   SH         1.000000000e-01 K      hot onset width
-//   A0         5.432776551e-04 V/V    DC supply gain
-//   AINF       2.028156621e-02 V/V    supply gain above the pole
-//   FP         5.584515088e+04 Hz     supply pole
-//   VON        1.426745214e+00 V      start threshold
-//   TON_DELAY  0.000000000e+00 s      delay from VON to the settle
-//   TAU_UP     6.235197096e-06 s      settling time constant
-//   I0         1.333119608e-05 A      supply current at T0
-//   IT1        7.825095259e-09 A/K    linear term
-//   IT2        6.289378611e-11 A/K^2  quadratic term
-//   IGC        3.393073183e-09 A/K    cold correction current slope
-//   IGH       -8.991249071e-12 A/K    hot correction current slope
-//   IV         1.021818281e-07 A/V    supply slope
+//   GH         1.726923216e-04 V/K    hot correction slope
+//   TBH        9.072000000e+01 C      hot breakpoint
+//   SH         1.800000000e-01 K      hot onset width
+//   A0         4.288376652e-04 V/V    DC supply gain
+//   AINF       2.050855616e-02 V/V    supply gain above the pole
+//   FP         1.924876853e+05 Hz     supply pole
+//   VON        1.424648936e+00 V      start threshold
+//   TON_DELAY  1.347588086e-06 s      delay from VON to the settle
+//   TAU_UP     1.858494533e-06 s      settling time constant
+//   I0         1.359165184e-05 A      supply current at T0
+//   IT1        1.105283069e-08 A/K    linear term
+//   IT2        3.407645239e-11 A/K^2  quadratic term
+//   IGC        1.834054047e-09 A/K    cold correction current slope
+//   IGH       -1.051465848e-11 A/K    hot correction current slope
+//   IV         9.365381386e-08 A/V    supply slope
 `define BUNTING_VREF_SS_COLD \
     .CORNER("ss_cold"), \
     .VDD_NOM(1.700000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.416977306e-01), \
-    .TC1(-6.159327879e-05), \
-    .TC2(1.280678445e-06), \
-    .GC(1.468453812e-04), \
-    .TBC(1.108000000e+01), \
+    .V0(8.445381080e-01), \
+    .TC1(-2.386621215e-05), \
+    .TC2(9.686941982e-07), \
+    .GC(7.901756036e-05), \
+    .TBC(1.032000000e+01), \
     .SC(2.380000000e+00), \
-    .GH(1.766918841e-04), \
-    .TBH(9.192000000e+01), \
-    .SH(1.000000000e-01), \
-    .A0(5.432776551e-04), \
-    .AINF(2.028156621e-02), \
-    .FP(5.584515088e+04), \
-    .VON(1.426745214e+00), \
-    .TON_DELAY(0.000000000e+00), \
-    .TAU_UP(6.235197096e-06), \
-    .I0(1.333119608e-05), \
-    .IT1(7.825095259e-09), \
-    .IT2(6.289378611e-11), \
-    .IGC(3.393073183e-09), \
-    .IGH(-8.991249071e-12), \
-    .IV(1.021818281e-07)
+    .GH(1.726923216e-04), \
+    .TBH(9.072000000e+01), \
+    .SH(1.800000000e-01), \
+    .A0(4.288376652e-04), \
+    .AINF(2.050855616e-02), \
+    .FP(1.924876853e+05), \
+    .VON(1.424648936e+00), \
+    .TON_DELAY(1.347588086e-06), \
+    .TAU_UP(1.858494533e-06), \
+    .I0(1.359165184e-05), \
+    .IT1(1.105283069e-08), \
+    .IT2(3.407645239e-11), \
+    .IGC(1.834054047e-09), \
+    .IGH(-1.051465848e-11), \
+    .IV(9.365381386e-08)

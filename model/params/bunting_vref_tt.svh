@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.244571128e-01 V      first-order curve at T0
-//   TC1       -6.530604162e-05 V/K    linear term
-//   TC2        1.273665659e-06 V/K^2  quadratic term
-//   GC         1.493454877e-04 V/K    cold correction slope
-//   TBC        1.148000000e+01 C      cold breakpoint
-//   SC         2.560000000e+00 K      cold onset width
-//   GH         1.785297157e-04 V/K    hot correction slope
-//   TBH        9.024000000e+01 C      hot breakpoint
-//   SH         1.200000000e-01 K      hot onset width
-//   A0         3.685135452e-04 V/V    DC supply gain
-//   AINF       1.993965923e-02 V/V    supply gain above the pole
-//   FP         5.875981728e+04 Hz     supply pole
-//   VON        1.350193164e+00 V      start threshold
-//   TON_DELAY  0.000000000e+00 s      delay from VON to the settle
-//   TAU_UP     6.317698313e-06 s      settling time constant
-//   I0         1.349063010e-05 A      supply current at T0
-//   IT1        7.870561809e-09 A/K    linear term
-//   IT2        6.305049215e-11 A/K^2  quadratic term
-//   IGC        3.481314388e-09 A/K    cold correction current slope
-//   IGH       -8.563947529e-12 A/K    hot correction current slope
-//   IV         8.791579074e-08 A/V    supply slope
+//   V0         8.269989885e-01 V      first-order curve at T0
+//   TC1       -2.803354989e-05 V/K    linear term
+//   TC2        9.659450302e-07 V/K^2  quadratic term
+//   GC         8.229134506e-05 V/K    cold correction slope
+//   TBC        1.084000000e+01 C      cold breakpoint
+//   SC         2.480000000e+00 K      cold onset width
+//   GH         1.759028348e-04 V/K    hot correction slope
+//   TBH        8.928000000e+01 C      hot breakpoint
+//   SH         1.000000000e-01 K      hot onset width
+//   A0         2.876263089e-04 V/V    DC supply gain
+//   AINF       2.021775635e-02 V/V    supply gain above the pole
+//   FP         1.877319407e+05 Hz     supply pole
+//   VON        1.353023172e+00 V      start threshold
+//   TON_DELAY  1.321909351e-06 s      delay from VON to the settle
+//   TAU_UP     2.101794709e-06 s      settling time constant
+//   I0         1.372622741e-05 A      supply current at T0
+//   IT1        1.116964963e-08 A/K    linear term
+//   IT2        3.382789061e-11 A/K^2  quadratic term
+//   IGC        1.922607609e-09 A/K    cold correction current slope
+//   IGH       -1.060555226e-11 A/K    hot correction current slope
+//   IV         8.045454512e-08 A/V    supply slope
 `define BUNTING_VREF_TT \
     .CORNER("tt"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.244571128e-01), \
-    .TC1(-6.530604162e-05), \
-    .TC2(1.273665659e-06), \
-    .GC(1.493454877e-04), \
-    .TBC(1.148000000e+01), \
-    .SC(2.560000000e+00), \
-    .GH(1.785297157e-04), \
-    .TBH(9.024000000e+01), \
-    .SH(1.200000000e-01), \
-    .A0(3.685135452e-04), \
-    .AINF(1.993965923e-02), \
-    .FP(5.875981728e+04), \
-    .VON(1.350193164e+00), \
-    .TON_DELAY(0.000000000e+00), \
-    .TAU_UP(6.317698313e-06), \
-    .I0(1.349063010e-05), \
-    .IT1(7.870561809e-09), \
-    .IT2(6.305049215e-11), \
-    .IGC(3.481314388e-09), \
-    .IGH(-8.563947529e-12), \
-    .IV(8.791579074e-08)
+    .V0(8.269989885e-01), \
+    .TC1(-2.803354989e-05), \
+    .TC2(9.659450302e-07), \
+    .GC(8.229134506e-05), \
+    .TBC(1.084000000e+01), \
+    .SC(2.480000000e+00), \
+    .GH(1.759028348e-04), \
+    .TBH(8.928000000e+01), \
+    .SH(1.000000000e-01), \
+    .A0(2.876263089e-04), \
+    .AINF(2.021775635e-02), \
+    .FP(1.877319407e+05), \
+    .VON(1.353023172e+00), \
+    .TON_DELAY(1.321909351e-06), \
+    .TAU_UP(2.101794709e-06), \
+    .I0(1.372622741e-05), \
+    .IT1(1.116964963e-08), \
+    .IT2(3.382789061e-11), \
+    .IGC(1.922607609e-09), \
+    .IGH(-1.060555226e-11), \
+    .IV(8.045454512e-08)

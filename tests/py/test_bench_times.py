@@ -30,6 +30,18 @@ class BenchTimes(unittest.TestCase):
             self.assertEqual(times["drift"], (2, 150.0))
             self.assertEqual(times["iq"], (1, 6.0))
 
+    def test_command_bench_folders_count(self):
+        # a command bench leaves its netlist first and its data in a folder of its own
+        with tempfile.TemporaryDirectory() as top:
+            folder = os.path.join(top, "spec", "model", "tt")
+            os.makedirs(os.path.join(folder, "tt"))
+            for path, t in ((os.path.join(folder, "cells.spice"), 100.0),
+                            (os.path.join(folder, "tt", "fit.dat"), 340.0),
+                            (os.path.join(folder, "bunting_vref_tt.svh"), 400.0)):
+                open(path, "w").close()
+                os.utime(path, (t, t))
+            self.assertEqual(bench_times.bench_times(top)["model"], (1, 300.0))
+
     def test_run_without_log_fails(self):
         with tempfile.TemporaryDirectory() as top:
             make_run(top, "drift", "tt", 1000.0, 120.0)

@@ -14,6 +14,14 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **Equal units exposed the temperature law.** With exact copies I0 / T^(2+ute) strayed 5.72% from its mean at tt (row limit 5%). Fix: M1 and the 16 M2 units widened from W=36 to W=48 (L=6), deeper in weak inversion: 4.38 to 4.57% at the five corners (`igen`).
 
+**The self-bias loop's return ratio was 0.71 and its slow mode about 14 us.** With MR's gate from M4 alone, MR's overdrive is the whole of VGS4 - VT, which goes as the square root of I0, so the loop feeds back at least half of any change, and the moderate inversion of M1 and M2 adds the rest: a current drawn from VBP moved the unit copy by 3.4 times as much (`igen`, return_ratio 0.71 at tt, extracted). VBP's 50 pF of gate against gm (1 - L) then gave a slow mode of 13 to 14 us, which set every start, restart and wake time. Fix: M4 is stacked on MR's drain node x (two units in series, W=7 L=18.5), MR is one unit of the same size, and the VBNC diode also takes its source from x, so MR carries about 2.55 I0 and its overdrive is n VX + VOV4, of which only VOV4 follows I0; a rise of I0 is partly taken back from M2. The return ratio is 0.29 to 0.38 over the five corners and -40 to 125 C, the slow mode 4.5 to 4.9 us, MR's gate line carries 3.3 pF instead of 11, and I0 stays within 2% of its former law (schematic, a loop-break deck that scales the copies on VBP by 0.5%; the `igen` bench's drawn-current reading agrees within 0.02).
+
+**MR and M4 as single devices of different widths broke the temperature law.** With MR at W=9.4 and M4 at W=6 the flatness ran from 2.3 to 19% over corners, worse as I0 rose: the two widths fall in different model bins, whose temperature parameters differ, so M4's and MR's thresholds no longer cancel. A narrow unit (W=3.1) read I0 10% low for the same reason. Fix: MR and M4 from one unit in one bin (W=7, L=18.5).
+
+**Some sizings of the stacked M4 had no running point.** With MR at W=5 and twice I0 into M4 the loop could not hold itself up: the start-up sat half on (kick gate 0.64 V) with I0 at 0.445 uA, and the drawn-current reading of the return ratio came out near 0. The running check in the benches fails such a state.
+
+**M4 on x with only its own I0 into x left the return ratio at 0.43 to 0.58.** The weight of the VX path grows with the current injected into x. Feeding M4 with two I0 would cost a unit of supply current; the VBNC diode's I0/2, moved onto x, gives the same at no cost. Moving that diode at L=16 raised VBNC by 0.11 V and lifted the NMOS cascodes' sources, so it is L=6, which keeps VBNC within -3.5 to +8.6 mV of its former value.
+
 ## Start-up (`vref_startup`, with the generator)
 
 **VREF took 40.9 us to settle after a 10 us ramp (ss, 125 C; 36.7 us at tt).** The kick drove the copies for only about 0.5 us before the sense copy released it, so the 11 pF on MR's gate (g4, from M4 and MR) was still at 0.2 to 0.7 V. I0 then fell to 0.65 I0 and crept back with the loop's slow mode, a time constant of 9 to 11 us at every corner (g4 and VBP capacitance over a loop gain near 0.55). At -40 C the longer kick overcharged g4 and I0 came down from above instead. Fix: an nfet follower on VBPC pre-biases g4 during the ramp and turns off when the kick pulls VBPC down (VGS at most -0.14 V once running, fA off), and the VBP kick is lengthened to L = 3 so that it does not overdrive the copies at release. Worst settling is now 28.1 us (ff, -40 C) (`startup`).
@@ -37,6 +45,14 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 **Holding MR's gate through the kick broke the operating point.** To hand g4 over within about 20 mV of its running value, a switch in M4's diode connection held g4 while the kick acted, with a delayed release, a power-up flag and a follower that lifted a low g4. It brought `brownout_restart` and `startup` within 40 us at every corner, but `op` then found a mid-point state (kick gate 0.53 V, hold half open, I0 at a third), so `igen` and `headroom` could not measure, and `restart_vbp_dead`, `restart_vbnc_dead` and `restart_latched` still missed at 125 C (40.0 to 41.8 us at ff_hot and sf). A held g4 that starts low also made a new lock-up at constant supply. Not kept.
 
 **The kick released too early to re-arm on a brown-out.** Comparing twice the copy against the pull-up released the kick once the copy reached 0.13 to 0.3 of its running value, so at 27 C, where the copies still conduct at 1.0 V, the kick was never re-armed and VREF took up to 59 us after the supply's return (ss_cold). Fix: the comparison takes 0.7 of the copy, which releases at 0.4 to 0.85 of its running value, and two bypass diodes across the generator's NMOS cascodes (node a to M1's drain, VBN to its NU drain; off while running, and what they pass still ends in the same device) keep a and VBN near their running values while VBNC is dead, so M2 does not surge when VBNC returns. `brownout_restart` is now 34.3 to 37.3 us at the five corners and `restart_vbnc_dead` 40.5 to 41.9 us (was 43.7 to 46.8); `restart_latched` stays at 45 to 46.6 us at 125 C, set by the generator's slow mode (`startup`, `restart`).
+
+**A supply-level hold on the former generator did not bring the wake within 20 us.** A start-up that kicks only while a detector says the supply can carry the generator, and releases on the sense copy against a mirrored reference current instead of the 35 fF-held comparison node, cut the peaks after dips from 23 to 62% to 1 to 20% (`wake`, schematic, five corners), but settling stayed at 29 to 45 us, the 10 us start at 125 C rose to 47.5 us and the dead-VBP restart to 48 to 58 us. Causes, each seen in node waveforms: the release still hands the generator over anywhere between 0.4 and 0.85 of I0, and the former 14 us slow mode then sets the finish; the detector (a long pfet gated from an nfet diode's VGS, against a copy of the same nA reference) trips at 0.6 to 0.7 V at 125 C, where both devices are below threshold and the wider one wins by its W/L; a pfet diode over an nfet diode drifts by -5 mV/K against the generator's need of about -0.9 mV/K. Hysteresis by a switched reference copy, and a replica pfet diode on VBP to limit the kick, each made the DC operating point bistable (gmin and source stepping failed and ngspice fell back to a transient operating point at 0 V). The kick's strength is a knife-edge on that generator: xk1 at L=3 peaks 21%, L=6 7.4% with 42 us settling, L=8 and more leaves the ramps unsettled. Not kept; the start-up is unchanged.
+
+**A kick gated by an uncascoded copy against a long pull-up chain never armed or released reliably.** To hold VBP near its running value while the cascoded sense is still off, a second comparison of an uncascoded copy against a reference from thirty long pfets (gates at VSS) into an nfet diode gated the VBP kick. Dip peaks fell to 10 to 12% (tt and ff_hot, schematic), but the 10 and 100 us ramps never settled, and at ss_cold, -40 C the 100 us ramp was left kicked. Cause: the chain's units have their bodies at VDD, so the lower ones turn off by body effect unless the bottom node sits near VDD; the diode sat at 33 mV and the reference was dead, and a node between two such chains balances pA against pA. That is also why today's comparison node needs its capacitor to VDD. Not kept; the reference for such a comparison must come from a pfet mirror whose input sits near VDD.
+
+**The kick's length alone trades dip peaks against ramp settling.** With the faster generator, xk1 at L=3 (today) peaks 43 to 67% after dips; L=6 32 to 52% with the 100 us ramp at 24.8 us; L=10 24 to 37% with settling 24 to 28 us (`wake`, schematic, tt and ff_hot). After a dip the kick pulls VBP and VBPC to 0 V, the release waits 1.2 us for VBNC (an I0/2 copy into 1 pF) to bring up the cascoded sense, and by then VBP sits 140 mV below its running value, the PTAT stage's tail runs at several times I0, VG reaches 1.19 V and VREF slews to 1.18 V. Not kept.
+
+**With the faster generator the former start-up settles in time but still overshoots.** After the generator's slow mode fell to about 4.5 us, the `wake` settle row is met at tt (7 to 17 us at -40, 27 and 125 C, extracted), but dips and fast ramps still peak 28 to 52% above the settled value: the comparison node's 35 fF holds the kick on after the supply returns and every PMOS copy is overdriven (W2). The row stays open.
 
 ## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
 
@@ -76,6 +92,8 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **The start-up fault produced an error, not a failing figure.** With the VBPC kick removed the alive check voided every run of the `startup` bench, so sign-off counted the planted fault as a crash and not as a catch. Fix: the settling measure takes a window for a valid final value, and a final VREF outside 0.7 to 0.95 V reads as not settled within the record.
 
+**The faster generator made the first-order bowl shallower, and the correction then over-corrected.** With M4 stacked on MR's drain, I0 runs 1.9% lower at -40 C and 0.8% lower at 125 C relative to 27 C than before, which raises the middle of the CCEN-low curve against its ends: the bowl is 6.5 mV deep instead of 9.5 (tt, extracted), the corrected curve ended 1.3 mV below its middle at -40 C, and drift at tt rose from 18.1 to 26.4 ppm/C (`drift`, extracted). A fit of the cold and hot correction gains to the measured CCEN-low and CCEN-high curves put the best cold gain at about 0.6 of its former value with the hot gain unchanged. Fix: the cold output xoc1 at W=7.8 (three 2.6 um fingers, g_c = 7.8/36, was 13/36), tuned on the extracted reference; drift is 15.4 to 22.6 ppm/C at the five corners and both supplies. The hot breakpoint stays at 94.1 to 99.1 C over the five corners and both supplies (`curv`, extracted). The cold one, as the `curv` bench reads it (where the output current crosses 2% of I0), moved from 5.4 to 8.4 C to -0.2 to 2.9 C, because the smaller output crosses that level further from the comparator's own break; the comparator itself is unchanged, and the row's window (-3 to 12 C) still holds.
+
 ## Layout (`layout/`)
 
 **The kit's MIM generator stops at 30 um.** The schematic's C_F of four 35.2 um squares could not be drawn. Fix: six 29 um squares (10.2 pF), drawn as two generated columns of two and two single squares; the bias decouplers became 30 x 16 um (0.98 pF, within 1% of the 22 um squares) so that four fit in the 18.7 um left above the CTAT stage.
@@ -109,6 +127,12 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 **Restart from VBP dead lands from above.** With VBP forced to VDD at constant supply, the kick releases about 0.7 us after VBP passes its running value: the comparator node charges to about 1.2 V while the kick is armed and falls on about 45 fF. By then the kick has pulled VBP 180 mV below its running value, node a (M1's gate with the M1/M2 array, about 40 pF) starts near 0 V and must be recharged, and the copies run at about 2.5 I0 while MR's gate overshoots to 1.2 V (0.94 V running); the recovery then follows the generator's slow mode, which has three slow nodes (VBP, node a, MR's gate, about 2 to 2.5 us each against a loop gain near 0.5). Three attempts (`restart`, ff_hot): a larger comparison mirror cured the lag but lost the brown-out re-arm at fs, 27 C; a 2 x 2 um comparator MIM (drawn; a first stub left its top plate floating, which LVS caught) read 40.06 us extracted at 125 C and slowed restart_vbnc_dead to 44.4 us; adding a weaker kick (L 4.5) read 34.8 us on the schematic but could not be drawn in the start-up's channel without re-planning it (the script's metal2 check refused it). None kept; the row is open with 42.0 us (extracted).
 
 **The third attempt at sigma(I0) traded it for the restart.** The kit's mismatch is a threshold shift scaled by 1/sqrt(WL), and the mirror reference's offset enters the copy ratio, the A/B ratio and M4's current at once (5.35% of I0 per mV, against 1.52 for the copy itself, from 1 mV in series with each gate of an `igen` deck, schematic). A PMOS unit made of two W=10 L=20 devices in series halves a copy's error at the same gate area over gm, but needs about 0.17 V more drain-source voltage than VBPC leaves: at tt it ran in triode and let the cascodes' mismatch through (1.22%), and `headroom` read -327 mV at ss_cold. Doubling the generator core (two units each in branches A and B, 32 M2 units) brought sigma to 0.98% (30 samples, tt, schematic) and even met restart_vbnc_dead and restart_latched at ss_cold and ff_hot, but the kick then released with MR's gate low and the dead-VBP and dead-VBPC restarts at ss_cold took 42 to 63 us; keeping MR's gate area did not cure it. Not kept: the row stays open with 1.26% (extracted).
+
+**An n-well or a plate under a metal3 track removes only about half of its capacitance to the substrate.** Magic spreads fringe capacitance over an 8 um halo, so on a 98 um test strip a track over bare substrate has 8.7 fF to it, over an n-well 3.2 fF, over a 10 um metal2 plate 3.6 fF, between two VDD guard tracks 1.15 fF, and between guards over a plate 0.04 fF. Fix: VBP's tracks run between VDD guard tracks over a VDD plate in the generator, the CTAT stage, the correction block, the start-up and the top's channels, and the generator, the CTAT stage and the start-up order their port spines VSS, VDD, VBP, so VBP's spine no longer runs beside VSS's there (that alone took the start-up's share from 8.4 to 2.3 fF). VBP's wiring capacitance to VSS fell from 65.5 to 22.8 fF, and PSRR at 10 kHz rose by 3.5 to 6.6 dB at the five corners (`psrr`, extracted). About 0.85 fF a PMOS gate of each I0 unit stays, extracted even in a wide VDD well; the eleven units make about 9 fF of what is left.
+
+**A hierarchical extraction misplaced the capacitance.** Extracting the blocks one by one put about 3 fF per I0 unit's gate on the substrate, and flattening the units into their blocks cured that there but changed nothing in sign-off, which extracts the flattened GDS (24.79 fF both ways). Fix: look for wiring capacitance in a flat extraction, as sign-off makes it, with the top's via3s cut so that each block's VBP is a node of its own.
+
+**Narrowing the cold output's fingers broke metal2 spacing in the correction block.** With xoc1 at 2.6 um fingers it became lower than its diodes, and the channel above the row was placed from xoc1's top, so drops of the diodes ran into the channel's tracks (66 Magic and 22 KLayout errors). Fix: the channel is placed from the tallest device of the row.
 
 ## The model
 
