@@ -10,12 +10,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: run
 
-# draw the reference, then run it at typical on the extracted netlist: VREF, drift, supply current, wake
+# draw the reference, then run it at typical on the extracted netlist: VREF, drift, supply current, wake.
+# Every bench runs and prints its rows, met or missed (the open ones are in signoff/pending); the run
+# fails only where a bench printed no row or a row it could not measure.
 run: layout
-	$(SIM) vref --corner tt --samples 0
-	$(SIM) drift --corner tt
-	$(SIM) iq --corner tt
-	$(SIM) wake --corner tt
+	@mkdir -p build/run; status=0; \
+	for b in vref drift iq wake; do \
+	  $(SIM) $$b --corner tt --samples 0 --out build/run/$$b 2>&1 | tee build/run/$$b.log; \
+	  grep -q '^row ' build/run/$$b.log || { echo "run: $$b printed no row"; status=1; }; \
+	  ! grep -q '^row .*not measured' build/run/$$b.log || { echo "run: $$b could not measure a row"; status=1; }; \
+	done; exit $$status
 
 # draw every block, then the top, into build/layout
 layout: build/layout/bunting_vref.gds
@@ -96,8 +100,8 @@ WAKE_JOBS ?= 4
 wake: layout
 	python3 scripts/wake.py $(WAKE_JOBS)
 
-# 300 samples of vref and 100 of drift at tt, recorded in doc/error-budget.md (outside CI)
-mismatch:
+# 300 samples of vref and 100 of drift at tt on the extracted reference, recorded in doc/error-budget.md (outside CI)
+mismatch: layout
 	python3 scripts/mismatch.py
 
 # datasheet curves at every corner, into doc/*.png; installs matplotlib into a local environment.

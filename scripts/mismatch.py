@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Mismatch record at tt: 300 samples of `vref` and 100 of `drift` (fixed seeds, schematic).
+"""Mismatch record at tt: 300 samples of `vref` and 100 of `drift` (fixed seeds, extracted).
 
-Runs `signoff sim`, reads the figure that each sample's run printed, and writes the record into
+Runs `signoff sim` on the netlist extracted from the drawn reference (`make layout` first), reads
+the figure that each sample's run printed, and writes the record into
 doc/error-budget.md between its two markers. Any sample without its figure fails the record.
 """
 import math
@@ -69,7 +70,7 @@ def record(vref, drift):
         BEGIN,
         "",
         f"`make mismatch` ran `signoff sim {CONFIG} vref --corner tt --samples {len(vref)}` and "
-        f"`... drift --corner tt --samples {len(drift)}` (schematic, fixed seeds):",
+        f"`... drift --corner tt --samples {len(drift)}` (extracted, fixed seeds):",
         "",
         "| figure | samples | value |",
         "|---|---|---|",

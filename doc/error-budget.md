@@ -1,31 +1,31 @@
 # Error budget
 
-BUNTING-VREF has no trim, so every error below reaches the output. The specification allows a mismatch sigma of 8 mV at typical and a box-method drift of 60 ppm/C from -40 to 125 C at typical, which is an 8.1 mV span at 825 mV. The split below assigns those limits to the sources that can use them, with room left for the layout. Every figure is from the schematic; nothing here is extracted yet.
+BUNTING-VREF has no trim, so every error below reaches the output. The specification allows a mismatch sigma of 8 mV at typical and a box-method drift of 60 ppm/C from -40 to 125 C at typical, which is an 8.1 mV span at 825 mV. The split below assigns those limits to the sources that can use them, and the project holds the whole mismatch sigma to half the specification's limit, 4 mV (row `mismatch_sigma_budget`). Each figure says whether it comes from the extracted reference or the schematic, and from which run.
 
 ## Sensitivity to the unit current
 
-The plan estimated dVREF/dln(I0) = VDS34 + (VOV33 + dVGS)/2, about 2 mV per 1% of I0. The bench `benches/sens.sp` measures it on the whole circuit: it draws a small current (+-10 nA) from the generator's mirror diode node, reads I0 at a unit copy and VREF at each point, and takes the central difference (`signoff sim signoff/bunting_vref.toml sens --corner C`):
+The plan estimated dVREF/dln(I0) = VDS34 + (VOV33 + dVGS)/2, about 2 mV per 1% of I0. The bench `benches/sens.sp` measures it on the whole circuit: it draws a small current (+-10 nA) from the generator's mirror diode node, reads I0 at a unit copy and VREF at each point, and takes the central difference (`signoff sim signoff/bunting_vref.toml sens --corner C`, extracted blocks, with the stacked-M4 generator):
 
 | corner | dVREF per 1% of I0 |
 |---|---|
-| tt | 1.39 mV |
-| ss_cold | 1.29 mV |
+| tt | 1.40 mV |
+| ss_cold | 1.23 mV |
 | ff_hot | 1.72 mV |
 
 The measured figure is about two thirds of the plan's. The plan's sum treats VDS34 as proportional to I0 at a fixed gate, but M34's gate is VG, which rises with I0 through VOV33, so the triode drop grows by less than I0 does; the budget below uses the measured 1.4 mV per 1% at typical. A threshold offset of the CTAT device or of the PTAT pair moves VREF one for one. A conductance error of the triode device M34 moves VDS34 by the same relative amount.
 
 ## Mismatch at typical, 1.8 V, 27 C
 
-| source | allocation (sigma) | how it is held | share today (sigma, schematic) |
+| source | allocation (sigma) | how it is held | share today (sigma) |
 |---|---|---|---|
-| unit current I0: M1/M2 offset over VX, MR, M4, generator mirror | 1% of I0, 1.4 mV | K = 16, M1 288 um^2, MR 432 um^2, M4 840 um^2; the mirror reference and every VBP copy one 900 um^2 PMOS unit | generator alone 0.95% of I0 (100 samples, `igen`, `i0_gen_ua`); a unit copy 1.22% (100 samples) and 1.29% (30 samples, row `unit_current_sigma`), so about 1.7 mV at a copy |
-| CTAT device M33 threshold | 1.0 mV | 48 um^2 in two units | with M34 and the k_c copies: 1.36 mV (VG alone, 30 samples on an ideal bias, measured once during the first design) |
+| unit current I0: M1/M2 offset over VX, MR, M4, generator mirror | 1% of I0, 1.4 mV | K = 16, M1 288 um^2, MR one 130 um^2 unit, M4 two in series (259 um^2); the mirror reference and every VBP copy one 900 um^2 PMOS unit | a unit copy 0.96% of I0 (30 samples, extracted, row `unit_current_sigma`), so about 1.35 mV at 1.40 mV per 1% |
+| CTAT device M33 threshold | 1.0 mV | 48 um^2 in two units | with M34 and the k_c copies: 1.36 mV (VG alone, 30 samples on an ideal bias, schematic, measured once during the first design) |
 | triode device M34 | 1.5 mV | 102 um^2 in two units | in the line above |
-| PTAT pair MA/MB threshold | 0.8 mV | 40 um^2 a unit, three units | 0.6 mV (measured once during the first design, as above) |
+| PTAT pair MA/MB threshold | 0.8 mV | 40 um^2 a unit, three units | 0.6 mV (schematic, measured once during the first design, as above) |
 | mirror ratios (k_c, L2, tail) | 2.0 mV | 900 um^2 PMOS units for k_c, 144 um^2 PMOS and 72 um^2 NMOS units elsewhere, separate instances | in the two lines above |
-| all mismatch, root-sum-square | 3.5 mV target, 8 mV limit | | 1.72 mV at tt (30 samples, row `mismatch_sigma`); 1.86 mV over 300 samples (record below) |
+| all mismatch, root-sum-square | 3.5 mV target, 4 mV project limit, 8 mV specification | | 1.65 mV at tt (30 samples, extracted, rows `mismatch_sigma` and `mismatch_sigma_budget`); the 300-sample record below |
 
-A 30-sample sigma reads within about 26% of the true value. The unit current is over its 1% allocation at a copy (see `signoff/pending`), but the whole VREF sigma is about a fifth of the limit. The CTAT and PTAT stage shares were measured on an ideal bias during the first design and have not been rerun since the mirror units changed.
+A 30-sample sigma reads within about 26% of the true value. The unit current is now inside its 1% allocation at a copy, and the whole VREF sigma is about a fifth of the specification's limit. The CTAT and PTAT stage shares were measured on an ideal bias during the first design and have not been rerun since the mirror units changed; the signoff run simulates every device's mismatch at once, so it gives the total, not the split.
 
 <!-- mismatch record: generated by scripts/mismatch.py (make mismatch); do not edit -->
 
@@ -44,13 +44,13 @@ A 30-sample sigma reads within about 26% of the true value. The unit current is 
 
 ## Temperature and supply
 
-| source | allocation | share today (schematic) |
+| source | allocation | share today |
 |---|---|---|
-| first-order slope left | 1.0 mV span | the CCEN-low curve ends within 0.4 mV of each other at tt (833.8 mV at -40 C, 834.2 mV at 125 C) |
-| curvature residue after correction | 2.5 mV span | 2.5 mV span at tt (18.7 ppm/C); 18.0 to 20.5 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt the median is 19.9 and the worst 39.2 ppm/C (record above) |
-| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | cold: 2.5 C over corners + 3 x 1.26 C = 6.3 C; hot: 3.1 C + 3 x 3.25 C = 12.9 C (`curv`, 30 samples at tt) |
-| start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.2 mV of its source once running, off current in the pA range |
-| supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.13 mV pp worst |
-| line regulation, 1.7 to 1.95 V | 2 mV/V | 0.45 mV/V worst (ss_cold), after the pair's drains were cascoded |
+| first-order slope left | 1.0 mV span | the CCEN-low curve ends within 0.3 mV of each other at tt (833.6 mV at -40 C, 833.3 mV at 125 C, extracted); its bowl is 6.5 mV deep |
+| curvature residue after correction | 2.5 mV span | 2.3 mV span at tt (16.9 ppm/C, extracted); 15.4 to 22.6 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt see the record above |
+| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.0 C over corners (94.1 to 99.1 C, extracted); cold: 3.1 C (-0.2 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); the mismatch sigmas, 1.26 C (cold) and 3.25 C (hot), are from the former circuit (`curv`, 30 samples at tt, schematic) and have not been rerun |
+| start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.02 mV of its source once running (`kick_released`, extracted), off current in the pA range |
+| supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.42 mV pp worst (ff_hot, extracted) |
+| line regulation, 1.7 to 1.95 V | 2 mV/V | 0.36 mV/V worst (ss_cold, extracted) |
 
-The drift, ripple, line and mismatch figures are from `signoff run signoff/bunting_vref.toml`; the breakpoint sigma from `signoff sim signoff/bunting_vref.toml curv --corner tt --samples 30`, the generator-alone sigma from `signoff sim signoff/bunting_vref.toml igen --corner tt --samples 100`.
+The drift, ripple, line, breakpoint and mismatch figures marked extracted are from `signoff run signoff/bunting_vref.toml` on the drawn reference; the breakpoint sigmas are from an older `signoff sim signoff/bunting_vref.toml curv --corner tt --samples 30` on the schematic.
