@@ -82,7 +82,7 @@ The project's own rows, from the same run:
 | worst saturation margin at 1.65 V | at least 50 | 76.7 | mV | ss_cold | open (tool), met on the schematic |
 | area of the drawn reference | at most 50,000 | 84,968 | um^2 | layout run | open |
 
-With the correction off (CCEN low) the same sweep gives 48.0 ppm/C at tt, so the piecewise-linear correction removes about two thirds of the drift, and it does so at every corner (ratio at most 0.44). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, schematic), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
+With the correction off (CCEN low) the same sweep gives 48.0 ppm/C at tt, so the piecewise-linear correction removes about two thirds of the drift, and it does so at every corner (ratio at most 0.44). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, extracted: sigma 1.48 mV, drift 95th percentile 25.9 ppm/C over 100 samples), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
 
 Output noise from `.noise` is 228 nV/sqrt(Hz) at 10 kHz at tt (292 at ff_hot, 125 C) and 74.5 uV from 10 Hz to 1 MHz at tt (102 at ff_hot) (rows `noise_10k` and `noise_integrated` of the same run, extracted); 0.1 to 10 Hz is not simulated. The model's own rows, from the same run: the model's drift is 16.4 ppm/C at tt (`model_drift_typ`, at most 60; the transistors' 16.9), the committed parameter files agree with the transistors within 0.39 mV at every corner (`model_params_current`), and its supply current within 0.041 uA (`model_current`). The datasheet gives every row with its min, typ and max, the model's parameters at each corner and how its supply rejection was fitted.
 
@@ -125,7 +125,7 @@ Run what CI runs (the short tests of the bench measurement scripts, of the recor
 
     make test
 
-Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt, into `doc/error-budget.md`), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`) and `make wake` (the wake benches at the five corners on the extracted reference, with a 1 ms ramp and a slow sag that CI does not run, into `doc/wake.md`).
+Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt on the extracted reference, into `doc/error-budget.md`), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`) and `make wake` (the wake benches at the five corners on the extracted reference, with a 1 ms ramp and a slow sag that CI does not run, into `doc/wake.md`).
 
 Fit the model at each corner on the extracted reference and write its parameter files into `model/params/` (about 5 minutes; commit the files):
 
