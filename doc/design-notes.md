@@ -153,3 +153,5 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 **Parameter names clash with the kit.** A deck `.param ln` or `wn` collides with names inside the model files (error "Undefined parameter swx_nrds"). Fix: longer names.
 
 **ngspice control language.** `lt` and `gt` are comparison operators, so a vector named `lt` breaks an expression, and `>` redirects output. A `source` of a measure script starts a new circuit, so every analysis of a deck runs before its first measure script. `compose v values 0.3 -0.9` reads one value, -0.6: a negative value goes in parentheses.
+
+**The ripple bench measured before the slow mode had settled, and a settled record at its old step was too long.** The square wave shifts VREF's mean, which then settles with the generator's slow mode; the 4 to 6 us window read the drift too (0.417 mV at ss_cold, extracted, against 0.392 mV at 58 to 60 us). A 60 us record at a 0.2 ns step cap took 10.5 minutes a run. Fix: the bench reads 38 to 40 us after the wave starts, with a 1 ns step cap (the 1 ns edges are breakpoints of the source, so they are still resolved); on the same 4 to 6 us window the 1 ns cap reads 0.399 mV against 0.417 mV at 0.2 ns, 4% lower, against a limit of 8 mV. The worst figure is now 0.42 mV (ff_hot).
