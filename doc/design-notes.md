@@ -155,3 +155,7 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 **ngspice control language.** `lt` and `gt` are comparison operators, so a vector named `lt` breaks an expression, and `>` redirects output. A `source` of a measure script starts a new circuit, so every analysis of a deck runs before its first measure script. `compose v values 0.3 -0.9` reads one value, -0.6: a negative value goes in parentheses.
 
 **The ripple bench measured before the slow mode had settled, and a settled record at its old step was too long.** The square wave shifts VREF's mean, which then settles with the generator's slow mode; the 4 to 6 us window read the drift too (0.417 mV at ss_cold, extracted, against 0.392 mV at 58 to 60 us). A 60 us record at a 0.2 ns step cap took 10.5 minutes a run. Fix: the bench reads 38 to 40 us after the wave starts, with a 1 ns step cap (the 1 ns edges are breakpoints of the source, so they are still resolved); on the same 4 to 6 us window the 1 ns cap reads 0.399 mV against 0.417 mV at 0.2 ns, 4% lower, against a limit of 8 mV. The worst figure is now 0.42 mV (ff_hot).
+
+**A parameter used only inside other parameters cannot be altered.** The wake bench first wrote its supply's corner times as `.param ta={...}` built from `ramp` and `tr`, and `alterparam ramp = 1` answered "parameter 'ramp' not found": ngspice folds a parameter that no device line names into the ones built from it. Fix: the PWL source writes every corner time as an expression of the base parameters itself (`benches/wake_supply.inc`).
+
+**`make model` refused every fresh fit once the circuit changed.** The rule copied a fitted file only when `signoff sim` exited 0, but the same bench also holds the committed files to the transistors (`model_params_current`), and that row must miss while those files are the ones being replaced. Fix: a fit counts once the bench has printed its figures and written the file; a fit that printed nothing still fails the rule.
