@@ -3,7 +3,6 @@
 * feed the generator and its start-up through 1 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xsu vdd 0 vbp vbpc vbn vbnc vref_startup
 xig vdd 0 vbp vbpc vbn vbnc vref_igen
 
 * load the bias lines as in the top: 0.98 pF MIM to each line's own rail
@@ -22,3 +21,7 @@ vi0 c2 0 0.8
 
 * sense die temperature
 btemp tsense 0 v=temper
+
+* start the generator; placed last because ngspice draws each device's mismatch in netlist
+* order, so the generator's and the copy's draws do not move with the start-up's device count
+xsu vdd 0 vbp vbpc vbn vbnc vref_startup

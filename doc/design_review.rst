@@ -335,6 +335,12 @@ The drawn reference was run through supply ramps and dips, and its generator loo
      - M33 and M34 halves drawn with every source on the left; the area is not yet reduced
      - LVS; ``area_budget`` (at most 50,000 um^2) in the layout run
      - LVS matched with one orientation; area 84,968 um^2 (open, ``signoff/pending``)
+   * - W8
+     - fs, 1.95 V, -40 C: kick held or re-armed in 5 of 100 mismatch samples (margin 4.6 nA, sigma 3.1)
+     - high
+     - 36-unit pull-up, comparison mirror at L = 8
+     - ``kick_released_mismatch``, ``release_margin``, ``make startup-mismatch``
+     - Met: margin 8.8 nA or more, sigma 1.8; 0 of 100
    * - m1
      - Leaving ``unit_current_sigma`` pending was unnecessary: the breakpoint copies need their matching (the hot break moves about 3.3 K per 1% of copy error)
      - minor

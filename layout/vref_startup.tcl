@@ -61,8 +61,8 @@ set y [expr {$y + 200}]
 set x $x0
 set x [expr {[dummy dn1 nfet 0.42 0.5 1 $x $y c0 VSS] + 100}]
 set x [expr {[mos xs3 nfet 0.42 1 1 $x $y] + 100}]
-set x [expr {[mos xs4 nfet 1 4 1 $x $y] + 100}]
-set x [expr {[mos xr1 nfet 0.7 4 1 $x $y] + 100}]
+set x [expr {[mos xs4 nfet 1 8 1 $x $y] + 100}]
+set x [expr {[mos xr1 nfet 0.7 8 1 $x $y] + 100}]
 set x [expr {[mos xr2 nfet 0.84 1 1 $x $y] + 100}]
 set x [expr {[mos xk1 nfet 0.42 3 1 $x $y] + 100}]
 set x [expr {[mos xk2 nfet 0.42 2 1 $x $y] + 100}]
@@ -118,16 +118,17 @@ gate xs2 c2 VBPC
 gate xi1p c2m cmp
 gateh xi2p c2s sense 20
 
-# place the pull-up: fifteen rows of two units, wired on metal1 with no channels, a
+# place the pull-up: eighteen rows of two units, wired on metal1 with no channels, a
 # short dummy at each row end; every odd row is drawn with its gate contact below, on
 # top of the even row's, so that a pair of rows shares one poly strap; the chain
-# snakes up from xu30 (drain on cmp) to xu1 (source on VDD)
+# snakes up from xu36 (drain on cmp) to xu1 (source on VDD)
+set nrow 18
 set ax [expr {max($xn + 140, $xp + 80)}]
 set ya [expr {[ty c0m cmp] - 106}]
 set pitch 392
 set ux [expr {$ax + 410}]
 set upitch [expr {4116 + 60}]   ;# a unit's diffusion and a 0.3 um gap
-for {set r 0} {$r < 15} {incr r} {
+for {set r 0} {$r < $nrow} {incr r} {
     set yr [expr {$ya + ($r / 2) * $pitch + ($r % 2) * 174}]
     set side [expr {$r % 2 ? "bottom" : "top"}]
     mos dl$r pfet 0.42 0.5 1 [expr {$ax + 78}] $yr $side
@@ -138,7 +139,7 @@ for {set r 0} {$r < 15} {incr r} {
 set xar [expr {[right dr0] - 36 + 114}]
 
 # fill each dummy with metal1 out to the well ring, which puts all its terminals on VDD
-for {set r 0} {$r < 15} {incr r} {
+for {set r 0} {$r < $nrow} {incr r} {
     foreach d [list dl$r dr$r] {
         lassign [dict get $dev($d) diff] dx1 dy1 dx2 dy2
         lassign [dict get $dev($d) pc] - py1 - py2
@@ -155,8 +156,8 @@ for {set r 0} {$r < 15} {incr r} {
 # join the two units of each row, strap their gates, snake to the next row on metal2
 set xl [strip ua0 0]
 set xr [strip ub0 1]
-for {set r 0} {$r < 15} {incr r} {
-    set k [expr {30 - 2 * $r}]
+for {set r 0} {$r < $nrow} {incr r} {
+    set k [expr {2 * $nrow - 2 * $r}]
     if {$r % 2 == 0} {
         bridge ua$r 1 ub$r 0 u[expr {$k - 1}]
     } else {
@@ -165,7 +166,7 @@ for {set r 0} {$r < 15} {incr r} {
     lassign [dict get $dev(ua$r) pc] px1 py1
     lassign [dict get $dev(ub$r) pc] - - px2 py2
     rect metal1 [expr {$px1 - 12}] [expr {$py1 - 6}] [expr {$px2 + 12}] [expr {$py2 + 6}]
-    if {$r < 14} {
+    if {$r < $nrow - 1} {
         set xj [expr {$r % 2 == 0 ? $xr : $xl}]
         set y1 [expr {[lindex [dict get $dev(ua$r) diff] 1] + 44}]
         set y2 [expr {[lindex [dict get $dev(ua[expr {$r + 1}]) diff] 1] + 44}]
@@ -176,12 +177,12 @@ for {set r 0} {$r < 15} {incr r} {
         label u[expr {$k - 2}] c metal2
     }
 }
-bridge ub14 1 dr14 0
+bridge dl[expr {$nrow - 1}] 1 ua[expr {$nrow - 1}] 0
 
 # tie the gates to VSS: a metal1 comb down the left column, dropped to the substrate ring
 set xg [expr {$ux + 2058}]
 lassign [dict get $dev(ua0) pc] - gy1
-lassign [dict get $dev(ua14) pc] - - - gy2
+lassign [dict get $dev(ua[expr {$nrow - 1}]) pc] - - - gy2
 rect metal1 [expr {$xg - 23}] [expr {$gy1 - 6}] [expr {$xg + 23}] [expr {$gy2 + 6}]
 via via1 $xg [expr {$gy1 + 17}]
 via via1 $xg 17
@@ -194,7 +195,7 @@ link cmp c0m $xl [expr {$ya + 106}]
 # ring the array's well on VDD and run its top side on over the PMOS row; take the
 # ring to the VDD track from the middle of a pair of dummies, where its via meets no gap
 set yab [expr {$ya + 62 - 80 - 34}]
-set yat [expr {[lindex [bbox ua14] 1] + 326}]
+set yat [expr {[lindex [bbox ua[expr {$nrow - 1}]] 1] + 326}]
 ring n $ax $yab $xar $yat
 tapstrip n [expr {$x0 - 250}] [expr {$yat - 34}] $ax $yat
 rect nwell [expr {$ax - 61}] [expr {$yab - 61}] [expr {$xar + 61}] [expr {$yat + 61}]
@@ -216,8 +217,9 @@ lappend span(c0m,cmp) $xs
 via via3 $xs [ty c0m cmp]
 rect metal4 [expr {$xs - 40}] [ty c0m cmp] [expr {$xs + 40}] [expr {$cy - 300}]
 
-# ring the block with substrate taps on VSS
-set ytop [expr {$yat + 150}]
+# ring the block with substrate taps on VSS, its top edge far enough above the top channel's VDD
+# via that the top's port stubs end clear of it
+set ytop [expr {$yat + 250}]
 set xring [expr {$xar + 150}]
 ring p 0 0 $xring $ytop
 tapdrop VSS c0 [expr {$x0 - 233}] 17
@@ -231,9 +233,9 @@ foreach n $order {
 set xv [portx VBN]
 rect metal4 [expr {$xv - 40}] [expr {$ytop - 400}] [expr {$xv + 40}] $ytop
 spine s2 [expr {$x0 + 600}]
-spine cmp [expr {$x0 + 4400}]
-spine sense [expr {$x0 + 5000}]
-spine kick [expr {$x0 + 5400}]
+spine cmp [expr {[right xr1] + 1736}]
+spine sense [expr {[right xr1] + 2336}]
+spine kick [expr {[right xr1] + 2736}]
 name s2 c1
 name cmp c1m
 name sense c1

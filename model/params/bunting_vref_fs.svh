@@ -6,48 +6,48 @@
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
 //   V0         8.542232465e-01 V      first-order curve at T0
-//   TC1       -2.813625392e-05 V/K    linear term
-//   TC2        9.621757327e-07 V/K^2  quadratic term
-//   GC         8.141379048e-05 V/K    cold correction slope
+//   TC1       -2.813625369e-05 V/K    linear term
+//   TC2        9.621757275e-07 V/K^2  quadratic term
+//   GC         8.141378885e-05 V/K    cold correction slope
 //   TBC        1.292000000e+01 C      cold breakpoint
 //   SC         2.680000000e+00 K      cold onset width
-//   GH         1.761557922e-04 V/K    hot correction slope
+//   GH         1.761557919e-04 V/K    hot correction slope
 //   TBH        9.268000000e+01 C      hot breakpoint
 //   SH         1.000000000e-01 K      hot onset width
-//   A0         2.723420591e-04 V/V    DC supply gain
-//   AINF       2.034885130e-02 V/V    supply gain above the pole
-//   FP         1.851605203e+05 Hz     supply pole
-//   VON        1.315834410e+00 V      start threshold
-//   TON_DELAY  1.765525932e-06 s      delay from VON to the settle
-//   TAU_UP     1.924689029e-06 s      settling time constant
-//   I0         1.356496397e-05 A      supply current at T0
-//   IT1        1.154633897e-08 A/K    linear term
-//   IT2        3.203175175e-11 A/K^2  quadratic term
-//   IGC        1.876960936e-09 A/K    cold correction current slope
-//   IGH       -1.108219874e-11 A/K    hot correction current slope
-//   IV         8.180468767e-08 A/V    supply slope
+//   A0         2.723420496e-04 V/V    DC supply gain
+//   AINF       2.034392769e-02 V/V    supply gain above the pole
+//   FP         1.853112176e+05 Hz     supply pole
+//   VON        1.315834412e+00 V      start threshold
+//   TON_DELAY  1.445947863e-06 s      delay from VON to the settle
+//   TAU_UP     2.327682619e-06 s      settling time constant
+//   I0         1.356165017e-05 A      supply current at T0
+//   IT1        1.154874373e-08 A/K    linear term
+//   IT2        3.202198895e-11 A/K^2  quadratic term
+//   IGC        1.876961193e-09 A/K    cold correction current slope
+//   IGH       -1.108154253e-11 A/K    hot correction current slope
+//   IV         7.444908991e-08 A/V    supply slope
 `define BUNTING_VREF_FS \
     .CORNER("fs"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
     .V0(8.542232465e-01), \
-    .TC1(-2.813625392e-05), \
-    .TC2(9.621757327e-07), \
-    .GC(8.141379048e-05), \
+    .TC1(-2.813625369e-05), \
+    .TC2(9.621757275e-07), \
+    .GC(8.141378885e-05), \
     .TBC(1.292000000e+01), \
     .SC(2.680000000e+00), \
-    .GH(1.761557922e-04), \
+    .GH(1.761557919e-04), \
     .TBH(9.268000000e+01), \
     .SH(1.000000000e-01), \
-    .A0(2.723420591e-04), \
-    .AINF(2.034885130e-02), \
-    .FP(1.851605203e+05), \
-    .VON(1.315834410e+00), \
-    .TON_DELAY(1.765525932e-06), \
-    .TAU_UP(1.924689029e-06), \
-    .I0(1.356496397e-05), \
-    .IT1(1.154633897e-08), \
-    .IT2(3.203175175e-11), \
-    .IGC(1.876960936e-09), \
-    .IGH(-1.108219874e-11), \
-    .IV(8.180468767e-08)
+    .A0(2.723420496e-04), \
+    .AINF(2.034392769e-02), \
+    .FP(1.853112176e+05), \
+    .VON(1.315834412e+00), \
+    .TON_DELAY(1.445947863e-06), \
+    .TAU_UP(2.327682619e-06), \
+    .I0(1.356165017e-05), \
+    .IT1(1.154874373e-08), \
+    .IT2(3.202198895e-11), \
+    .IGC(1.876961193e-09), \
+    .IGH(-1.108154253e-11), \
+    .IV(7.444908991e-08)

@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.269989885e-01 V      first-order curve at T0
-//   TC1       -2.803354989e-05 V/K    linear term
-//   TC2        9.659450302e-07 V/K^2  quadratic term
-//   GC         8.229134506e-05 V/K    cold correction slope
+//   V0         8.269989887e-01 V      first-order curve at T0
+//   TC1       -2.803355148e-05 V/K    linear term
+//   TC2        9.659450168e-07 V/K^2  quadratic term
+//   GC         8.229134471e-05 V/K    cold correction slope
 //   TBC        1.084000000e+01 C      cold breakpoint
 //   SC         2.480000000e+00 K      cold onset width
-//   GH         1.759028348e-04 V/K    hot correction slope
+//   GH         1.759028274e-04 V/K    hot correction slope
 //   TBH        8.928000000e+01 C      hot breakpoint
 //   SH         1.000000000e-01 K      hot onset width
-//   A0         2.876263089e-04 V/V    DC supply gain
-//   AINF       2.021775635e-02 V/V    supply gain above the pole
-//   FP         1.877319407e+05 Hz     supply pole
-//   VON        1.353023172e+00 V      start threshold
-//   TON_DELAY  1.321909351e-06 s      delay from VON to the settle
-//   TAU_UP     2.101794709e-06 s      settling time constant
-//   I0         1.372622741e-05 A      supply current at T0
-//   IT1        1.116964963e-08 A/K    linear term
-//   IT2        3.382789061e-11 A/K^2  quadratic term
-//   IGC        1.922607609e-09 A/K    cold correction current slope
-//   IGH       -1.060555226e-11 A/K    hot correction current slope
-//   IV         8.045454512e-08 A/V    supply slope
+//   A0         2.876262975e-04 V/V    DC supply gain
+//   AINF       2.021378751e-02 V/V    supply gain above the pole
+//   FP         1.879558762e+05 Hz     supply pole
+//   VON        1.353023171e+00 V      start threshold
+//   TON_DELAY  1.008535582e-06 s      delay from VON to the settle
+//   TAU_UP     2.488249129e-06 s      settling time constant
+//   I0         1.372326441e-05 A      supply current at T0
+//   IT1        1.117156902e-08 A/K    linear term
+//   IT2        3.381955264e-11 A/K^2  quadratic term
+//   IGC        1.922607688e-09 A/K    cold correction current slope
+//   IGH       -1.060481092e-11 A/K    hot correction current slope
+//   IV         7.350960566e-08 A/V    supply slope
 `define BUNTING_VREF_TT \
     .CORNER("tt"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.269989885e-01), \
-    .TC1(-2.803354989e-05), \
-    .TC2(9.659450302e-07), \
-    .GC(8.229134506e-05), \
+    .V0(8.269989887e-01), \
+    .TC1(-2.803355148e-05), \
+    .TC2(9.659450168e-07), \
+    .GC(8.229134471e-05), \
     .TBC(1.084000000e+01), \
     .SC(2.480000000e+00), \
-    .GH(1.759028348e-04), \
+    .GH(1.759028274e-04), \
     .TBH(8.928000000e+01), \
     .SH(1.000000000e-01), \
-    .A0(2.876263089e-04), \
-    .AINF(2.021775635e-02), \
-    .FP(1.877319407e+05), \
-    .VON(1.353023172e+00), \
-    .TON_DELAY(1.321909351e-06), \
-    .TAU_UP(2.101794709e-06), \
-    .I0(1.372622741e-05), \
-    .IT1(1.116964963e-08), \
-    .IT2(3.382789061e-11), \
-    .IGC(1.922607609e-09), \
-    .IGH(-1.060555226e-11), \
-    .IV(8.045454512e-08)
+    .A0(2.876262975e-04), \
+    .AINF(2.021378751e-02), \
+    .FP(1.879558762e+05), \
+    .VON(1.353023171e+00), \
+    .TON_DELAY(1.008535582e-06), \
+    .TAU_UP(2.488249129e-06), \
+    .I0(1.372326441e-05), \
+    .IT1(1.117156902e-08), \
+    .IT2(3.381955264e-11), \
+    .IGC(1.922607688e-09), \
+    .IGH(-1.060481092e-11), \
+    .IV(7.350960566e-08)

@@ -44,9 +44,9 @@ The figures below are from `signoff run signoff/bunting_vref.toml` (the run that
 | drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 16.9 | ppm/C | tt | met, extracted |
 | drift at each corner, 1.7 and 1.95 V | at most 150 | 22.6 | ppm/C | ff_hot, 1.95 V | met, extracted |
 | PSRR at 10 kHz | at least 30 | 58.8 | dB | ss_cold | met, extracted |
-| 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.42 | mV | ff_hot | met, extracted |
-| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.65 | mV | tt | met, extracted |
-| start-up, 10 us ramp, settled within 1% | at most 40 | 19.1 | us | sf, 125 C | met, extracted |
+| 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.40 | mV | ff_hot | met, extracted |
+| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.46 | mV | tt | met, extracted |
+| start-up, 10 us ramp, settled within 1% | at most 40 | 22.9 | us | sf, 125 C | met, extracted |
 | supply current, typical, 27 C | at most 16 | 13.7 | uA | tt | met, extracted |
 | VREF, typical | 740 to 900 | 827.1 | mV | tt | met, extracted |
 | VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 799.8 to 856.4 | mV | | met, extracted |
@@ -64,20 +64,22 @@ The project's own rows, from the same run:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| wake: settled within 1% after ramps from 0 of 1, 10 and 100 us and dips to 1.0 / 0.6 V for 20 us and to 0 V for 5 us, from the supply's arrival | at most 20 | 19.3 | us | ss_cold, -40 C (100 us ramp) | met, extracted |
-| wake: VREF's peak above its settled value in the same cases | at most 5 | 69.5 | % | ff_hot, 27 C | open |
+| wake: settled within 1% after ramps from 0 of 1, 10 and 100 us and dips to 1.0 / 0.6 V for 20 us and to 0 V for 5 us, from the supply's arrival | at most 20 | 18.6 | us | ss_cold, -40 C (100 us ramp) | met, extracted |
+| wake: VREF's peak above its settled value in the same cases | at most 5 | 70.1 | % | ff_hot, 27 C | open |
 | generator return ratio (self-bias loop, DC) | at most 0.5 | 0.38 | ratio | ss_cold | met, extracted |
-| restart from VBP, VBN or VBNC dead | at most 20 | 17.6 | us | ss_cold, 125 C (VBNC) | met, extracted |
-| restart from VBPC, or VBPC and VBN, dead | at most 20 | 20.3 | us | ss_cold, 27 C | open (20.04 and 20.33) |
-| restart from the former second stable state | at most 20 | 20.3 | us | ss_cold, 125 C | open |
+| restart from VBP, VBN or VBNC dead | at most 20 | 18.4 | us | sf, 125 C (VBP) | met, extracted |
+| restart from VBPC, or VBPC and VBN, dead | at most 20 | 15.8 | us | ss_cold, 27 C | met, extracted |
+| restart from the former second stable state | at most 20 | 21.0 | us | ss_cold, 125 C | open |
+| start-up kick at the operating point, 100 fixed-seed mismatch samples | at most 0.1 | 1.2e-08 | V | fs, 1.95 V, -40 C | met, extracted |
+| start-up release margin (extra current into the comparison node that would arm the kick), -40 / 27 / 125 C, 1.7 / 1.95 V | at least 8 | 8.8 | nA | fs, 1.95 V, -40 C | met, extracted |
 | restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 14.0 | us | sf, 125 C | met, extracted |
-| VREF sigma, 30 samples, the error budget's share | at most 4 | 1.65 | mV | tt | met, extracted |
+| VREF sigma, 30 samples, the error budget's share | at most 4 | 1.46 | mV | tt | met, extracted |
 | PSRR at 10 kHz, the error budget's target | at least 50 | 58.8 | dB | ss_cold | met, extracted |
 | core supply current, typical, 27 C | at most 9.5 | 13.7 | uA | tt | open |
 | drift with CCEN high at the skew corners | at most 60 | 17.6 | ppm/C | sf | met, extracted |
 | drift with CCEN high over drift with CCEN low | at most 1 | 0.44 | ratio | ff_hot | met, extracted |
 | unit current, typical | 0.7 to 1.3 | 0.95 | uA | tt | met, extracted |
-| unit current sigma at a copy, 30 samples | at most 1 | 0.96 | % of I0 | tt | met, extracted |
+| unit current sigma at a copy, 30 samples | at most 1 | 0.85 | % of I0 | tt | met, extracted |
 | breakpoints (cold / hot, as the `curv` bench reads them), both supplies | -3 to 12 / 86 to 101 | -0.2 to 2.9 / 94.1 to 99.1 | C | | met, extracted |
 | worst saturation margin at 1.65 V | at least 50 | 76.7 | mV | ss_cold | open (tool), met on the schematic |
 | area of the drawn reference | at most 50,000 | 84,968 | um^2 | layout run | open |
@@ -103,7 +105,7 @@ The reference is drawn in Magic from the kit's device generators by one Tcl scri
 | mirror units and cascodes | each block's I0 units in one row of equal three-finger units with dummies, the cascodes in a row of their own |
 | curvature J diode and copies | one row: cold and hot copies alternating on both sides of the three J units, dummies at both ends; the cascodes above in the same order |
 
-The area is 84,968 um^2 (487 x 174 um, `bunting_vref.area_um2` in the layout run) against the project's budget of 50,000 um^2 (open) and the plan's 0.025 mm^2. The devices alone take about 0.028 mm^2 (about 20,000 um^2 of gate, most of it the eleven 900 um^2 I0 units, the generator's 4,900 um^2 M array and the correction block's 800 um^2 reference, and 7,000 um^2 of MIM), so neither figure can be met with these sizes; the blocks are 2.1 to 7.1 times their gate area. VBP's tracks run between VDD guard tracks over a VDD plate in the generator, the CTAT stage, the correction block, the start-up and the top's channels, and the generator, the CTAT stage and the start-up order their port spines VSS, VDD, VBP, which keeps VBP's wiring capacitance to VSS at 23 fF (65 fF before), worth 3.5 to 6.6 dB of supply rejection at 10 kHz.
+The area is 86,363 um^2 (495 x 174 um, `bunting_vref.area_um2` in the layout run) against the project's budget of 50,000 um^2 (open) and the plan's 0.025 mm^2. The devices alone take about 0.028 mm^2 (about 20,000 um^2 of gate, most of it the eleven 900 um^2 I0 units, the generator's 4,900 um^2 M array and the correction block's 800 um^2 reference, and 7,000 um^2 of MIM), so neither figure can be met with these sizes; the blocks are 2.1 to 7.1 times their gate area. VBP's tracks run between VDD guard tracks over a VDD plate in the generator, the CTAT stage, the correction block, the start-up and the top's channels, and the generator, the CTAT stage and the start-up order their port spines VSS, VDD, VBP, which keeps VBP's wiring capacitance to VSS at 23 fF (65 fF before), worth 3.5 to 6.6 dB of supply rejection at 10 kHz.
 
 ![Layout of the reference](doc/layout.png)
 
@@ -125,7 +127,7 @@ Run what CI runs (the short tests of the bench measurement scripts, of the recor
 
     make test
 
-Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt on the extracted reference, into `doc/error-budget.md`), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`) and `make wake` (the wake benches at the five corners on the extracted reference, with a 1 ms ramp and a slow sag that CI does not run, into `doc/wake.md`).
+Longer runs, outside CI, whose results are committed: `make mismatch` (300 samples of `vref` and 100 of `drift` at tt on the extracted reference, into `doc/error-budget.md`), `make crossings` (each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md`) `make wake` (the wake benches at the five corners on the extracted reference, with a 1 ms ramp and a slow sag that CI does not run, into `doc/wake.md`; recorded before the start-up's comparison got its 36-unit pull-up and L = 8 mirror, and not run again since) and `make startup-mismatch` (the start-up from a 10 us ramp held for 400 us in the first five fixed-seed mismatch samples at fs, 1.95 V, -40 C, where the kick's release margin is thinnest, into `doc/startup-mismatch.md`).
 
 Fit the model at each corner on the extracted reference and write its parameter files into `model/params/` (about 5 minutes; commit the files):
 

@@ -54,6 +54,14 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **With the faster generator the former start-up settles in time but still overshoots.** After the generator's slow mode fell to about 4.5 us, the `wake` settle row is met at tt (7 to 17 us at -40, 27 and 125 C, extracted), but dips and fast ramps still peak 28 to 52% above the settled value: the comparison node's 35 fF holds the kick on after the supply returns and every PMOS copy is overdriven (W2). The row stays open.
 
+**The start-up held the kick on, or re-armed it every 50 us, in some mismatch samples at fs, 1.95 V, -40 C.** The kick releases once 0.7 of the sense copy outweighs the pull-up chain at the comparison node. The chain runs at full gate drive, so its current rises about 1.8 times from 1.7 to 1.95 V while the copy does not, and the running margin (the extra current into the node that arms the kick, `release`) was only 4.6 nA there (extracted) against a mismatch sigma of about 3.1 nA. In 5 of 100 fixed-seed samples of the extracted reference (3, 5, 58, 86 and 89) the DC operating point held the kick gate at 0.62 to 0.65 V with VREF 5 to 6 mV high (`kick_op`). In time, samples 3 and 5 settled by 18 us and then re-armed every 48 to 56 us with VREF up to 1018 mV, so they last left the 1% band at 375.0 and 376.3 us of a 400 us record (`startup_long`, samples 1 to 5). The benches had missed it because the start-up rows run without mismatch and the only mismatch run was at tt, 1.8 V, 27 C. Most of the spread came from the mirror under the comparison (xs4, xr1 at L = 4): sigma of the margin 3.66 nA at L = 4, 2.35 at L = 8 and 1.46 at L = 16 (40 samples at fs, 1.95 V, -40 C, schematic). Fix: the pull-up has 36 units (30 before) and the mirror is at L = 8. The margin is now 8.8 to 24.6 nA at the five corners, 1.7 and 1.95 V and -40, 27 and 125 C, its sigma is 1.82 nA at the thinnest point (4.8 sigma), and none of 100 samples holds the kick (`release`, `kick_op`, `startup_long`, extracted). The rows `kick_released_mismatch` and `release_margin` keep it in CI, and `make startup-mismatch` records the 400 us runs (`doc/startup-mismatch.md`).
+
+**Hysteresis in the comparison broke the DC operating point.** A second 0.7 mirror leg switched in by `sense` once the kick was released gave 1.4 of the copy while running and 0.7 while armed, 39.6 nA of margin and no failing sample (schematic). With the switch on xr1's drain, every DC point of `drift` at 1.95 V fell to ngspice's transient operating point at four corners (drift read 84 to 106 ppm/C), and the operating point of `wake` at ff_hot, -40 C landed at VREF 0.2 V. With its own NC cascode the leg converged, but the kick no longer re-armed when the supply returned from a 1.0 V dip at 27 C (ss_cold, fs), and the dip and the brown-out took 21.9 to 28.0 us against 13.6 us (schematic). A 79 fF comparison capacitor brought that re-arm back but slowed every restart by 2 to 3 us, a 1.05 leg failed DC again and a 1.2 leg missed the re-arm at fs. Not kept: positive feedback in the comparison puts a fold in the path of gmin and source stepping, so the operating point depends on the sizes by chance.
+
+**A fixed ratio of 1.4, or a longer mirror, moved the restarts.** Comparing 1.4 of the copy without a switch released the kick at 0.2 to 0.4 of the running current, and the dead-VBP restart took 21.8 us and the 100 us ramp 24.2 us at ss_cold (schematic). A 42-unit chain took the dead-VBP restart to 18.8 us (schematic), and a mirror at L = 12 with 36 units to 20.3 us (extracted, ss_cold, 125 C), because the larger gate on s2 slows the sense path. Not kept. L = 8 with 36 units gives 18.4 us.
+
+**The 30-sample sigma of I0 moved from 0.96% to 1.02% with nothing changed in the generator.** ngspice draws each device's mismatch in netlist order, and `igen` instantiated the start-up before the generator, so the start-up's six extra pull-up units shifted every draw of the generator and its copy. Fix: `benches/bias.inc` instantiates the start-up last, so those draws no longer depend on it; the same 30 seeds then give 0.85% (`igen`, extracted). Three draw sets of 30 gave 0.85, 0.96 and 1.02%, so the row sits near its 1% limit and a new draw can cross it.
+
 ## CTAT and PTAT stages (`vref_ctat`, `vref_ptat`)
 
 **VREF rose 0.3 mV/K with a narrow M33 and a strongly inverted pair.** The composite diode's PTAT term is about n VDS34, so with VDS34 of at least 0.15 V at -40 C it already cancelled most of the threshold slope. Fix: a wide M33 (W/L 12, weak to moderate inversion adds a CTAT term), a pair ratio of 2 and L2 = 1.

@@ -18,12 +18,12 @@ The measured figure is about two thirds of the plan's. The plan's sum treats VDS
 
 | source | allocation (sigma) | how it is held | share today (sigma) |
 |---|---|---|---|
-| unit current I0: M1/M2 offset over VX, MR, M4, generator mirror | 1% of I0, 1.4 mV | K = 16, M1 288 um^2, MR one 130 um^2 unit, M4 two in series (259 um^2); the mirror reference and every VBP copy one 900 um^2 PMOS unit | a unit copy 0.96% of I0 (30 samples, extracted, row `unit_current_sigma`), so about 1.35 mV at 1.40 mV per 1% |
+| unit current I0: M1/M2 offset over VX, MR, M4, generator mirror | 1% of I0, 1.4 mV | K = 16, M1 288 um^2, MR one 130 um^2 unit, M4 two in series (259 um^2); the mirror reference and every VBP copy one 900 um^2 PMOS unit | a unit copy 0.85% of I0 (30 samples, extracted, row `unit_current_sigma`; other draws of 30 gave 0.96 and 1.02%, so the figure sits near its 1% limit), so about 1.2 to 1.4 mV at 1.40 mV per 1% |
 | CTAT device M33 threshold | 1.0 mV | 48 um^2 in two units | with M34 and the k_c copies: 1.36 mV (VG alone, 30 samples on an ideal bias, schematic, measured once during the first design) |
 | triode device M34 | 1.5 mV | 102 um^2 in two units | in the line above |
 | PTAT pair MA/MB threshold | 0.8 mV | 40 um^2 a unit, three units | 0.6 mV (schematic, measured once during the first design, as above) |
 | mirror ratios (k_c, L2, tail) | 2.0 mV | 900 um^2 PMOS units for k_c, 144 um^2 PMOS and 72 um^2 NMOS units elsewhere, separate instances | in the two lines above |
-| all mismatch, root-sum-square | 3.5 mV target, 4 mV project limit, 8 mV specification | | 1.65 mV at tt (30 samples, extracted, rows `mismatch_sigma` and `mismatch_sigma_budget`); 1.48 mV over 300 samples (record below) |
+| all mismatch, root-sum-square | 3.5 mV target, 4 mV project limit, 8 mV specification | | 1.46 mV at tt (30 samples, extracted, rows `mismatch_sigma` and `mismatch_sigma_budget`); 1.48 mV over 300 samples (record below) |
 
 A 30-sample sigma reads within about 26% of the true value. The unit current is now inside its 1% allocation at a copy, and the whole VREF sigma is about a fifth of the specification's limit. The CTAT and PTAT stage shares were measured on an ideal bias during the first design and have not been rerun since the mirror units changed; the signoff run simulates every device's mismatch at once, so it gives the total, not the split.
 
@@ -49,8 +49,8 @@ A 30-sample sigma reads within about 26% of the true value. The unit current is 
 | first-order slope left | 1.0 mV span | the CCEN-low curve ends within 0.3 mV of each other at tt (833.6 mV at -40 C, 833.3 mV at 125 C, extracted); its bowl is 6.5 mV deep |
 | curvature residue after correction | 2.5 mV span | 2.3 mV span at tt (16.9 ppm/C, extracted); 15.4 to 22.6 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt the median is 18.6, the 95th percentile 25.9 (the project holds it to at most 40) and the worst 33.3 ppm/C (record above) |
 | breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.0 C over corners (94.1 to 99.1 C, extracted); cold: 3.1 C (-0.2 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); the mismatch sigmas, 1.26 C (cold) and 3.25 C (hot), are from the former circuit (`curv`, 30 samples at tt, schematic) and have not been rerun |
-| start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.02 mV of its source once running (`kick_released`, extracted), off current in the pA range |
-| supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.42 mV pp worst (ff_hot, extracted) |
+| start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.02 mV of its source once running (`kick_released`, extracted), off current in the pA range; the kick stays released in each of 100 mismatch samples at fs, 1.95 V, -40 C, where its margin is thinnest (`kick_released_mismatch`, extracted) |
+| supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.40 mV pp worst (ff_hot, extracted) |
 | line regulation, 1.7 to 1.95 V | 2 mV/V | 0.36 mV/V worst (ss_cold, extracted) |
 
 The drift, ripple, line, breakpoint and mismatch figures marked extracted are from `signoff run signoff/bunting_vref.toml` on the drawn reference; the breakpoint sigmas are from an older `signoff sim signoff/bunting_vref.toml curv --corner tt --samples 30` on the schematic.
