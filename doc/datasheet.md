@@ -160,6 +160,8 @@ The density at 10 kHz is highest at ff_hot (125 C), above the plan's 300 nV/sqrt
 
 ![Start-up from a 10 us supply ramp at each corner](startup.png)
 
+These curves were drawn by `make plots` before the start-up's comparison got its 36-unit pull-up and L = 8 mirror, and have not been redrawn since; the row `startup` below gives the settling times of today's circuit.
+
 From a supply ramped from 0 to VDD in 10 us, a start-up circuit kicks every bias line that can stay dead and turns itself off once a copy of the unit current flows through both cascodes; VREF then settles within 1% in the time of the row `startup` (at most 40 us over every corner and -40, 27 and 125 C). The generator's own slow mode, which sets the tail of every start, is about 4.5 us (its self-bias loop returns at most 0.38 of a change, row `return_ratio`). Once running, the sense copy outweighs the pull-up that would arm the kick again by at least 8.8 nA at every corner, at 1.7 and 1.95 V and from -40 to 125 C (row `release_margin`), 4.8 times its mismatch sigma where that margin is thinnest (fs, 1.95 V, -40 C). There, none of 100 fixed-seed mismatch samples holds the kick on at its operating point (`kick_released_mismatch`), and the first five settle from a 10 us ramp and stay settled over 400 us (`make startup-mismatch`, `doc/startup-mismatch.md`).
 
 The `wake` bench holds VREF to a tighter rule after six supply events: ramps from 0 in 1, 10 and 100 us, and dips from the corner's supply with 100 ns edges to 1.0 V and 0.6 V for 20 us and to 0 V for 5 us. VREF is within 1% of its settled value no later than 20 us after the supply reaches its final value at every corner and -40, 27 and 125 C (row `wake_settle`; the slowest case is the 100 us ramp at -40 C). It overshoots on the way, though: after a dip or a fast ramp the kick is still on when the supply returns, every PMOS copy is overdriven, and VREF peaks up to about 70% above its value for a few microseconds (row `wake_peak`, open). Until that is fixed, a circuit that uses VREF must tolerate about 1.4 V on it for a few microseconds after a supply event, or be held off for 20 us after the supply has settled. `make wake` runs the same bench at the five corners together with a 1 ms ramp and a sag to 1.2 V over 50 us and back, which CI does not run; its results, misses included, are in `doc/wake.md`, recorded before the start-up's comparison got its 36-unit pull-up and L = 8 mirror and not run again since. VREF follows the 1 ms ramp and the sag within 1% at every corner and temperature recorded there (peaks under 0.2%), except that the long run at fs, 125 C did not finish within its 30 minutes and is recorded as not measured.
