@@ -6,7 +6,6 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 
 .control
 tran 20n 400u 0 10n
-wrdata startup_long.dat v(vref) v(xdut.xstart.kick)
 
 * kick drive and output peak after the start-up row's 40 us
 let late = time ge 40u
