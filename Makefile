@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 BLOCKS := vref_startup vref_igen vref_ctat vref_ptat vref_curv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all run layout headroom-schematic test measure-tests script-tests model-tb model-tb-tests signoff pending crossings wake startup-mismatch mismatch plots datasheet datasheet-check model clean
+.PHONY: all run layout headroom-schematic test measure-tests script-tests diode-stack model-tb model-tb-tests signoff pending crossings wake startup-mismatch mismatch plots datasheet datasheet-check model clean
 
 all: run
 
@@ -33,7 +33,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds.tcl
 	test -s $@
 
 # everything CI runs
-test: measure-tests script-tests model-tb-tests layout signoff datasheet-check headroom-schematic pending
+test: measure-tests script-tests diode-stack model-tb-tests layout signoff datasheet-check headroom-schematic pending
 
 measure-tests:
 	bash tests/measure.sh
@@ -74,6 +74,10 @@ model-tb-tests:
 # the record scripts' own statistics
 script-tests:
 	python3 -m unittest discover -s tests/py -v
+
+# the specification's rule that no branch stacks two diode-connected devices, on every block and the top
+diode-stack:
+	python3 scripts/diode_stack.py $(BLOCKS:%=design/%.spice) design/bunting_vref.spice
 
 # each configuration's whole run, then the time that each of its benches took, a failed run too
 signoff:

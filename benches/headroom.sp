@@ -17,7 +17,7 @@ set n_start = ( xstart.xs3 xstart.xs4 )
 set p_start = ( xstart.xs1 xstart.xs2 )
 set n_core = ( xctat.xm33a xctat.xm33b xptat.xma1 xptat.xma2 xptat.xmb1 xptat.xnt1 xptat.xnt2 xptat.xmac xptat.xmbc xptat.xnb1 )
 set p_core = ( xctat.xpu1 xctat.xpu2 xctat.xpc1 xctat.xpc2 xptat.xm39 xptat.xm39c xptat.xm40 xptat.xm40c xptat.xpb )
-set n_curv = ( xcurv.xs1 xcurv.xt1 xcurv.xdd1 xcurv.xr1 xcurv.xj1 xcurv.xj1c xcurv.xj2 xcurv.xj2c xcurv.xj3 xcurv.xj3c )
+set n_curv = ( xcurv.xs1 xcurv.xt1 xcurv.xdd1 xcurv.xr1 xcurv.xns1 xcurv.xj1 xcurv.xj1c xcurv.xj2 xcurv.xj2c xcurv.xj3 xcurv.xj3c )
 set p_curv = ( xcurv.xpg1 xcurv.xpg2 xcurv.xpr1 xcurv.xpr2 xcurv.xpd1 xcurv.xpd2 xcurv.xpd3 xcurv.xpd4 xcurv.xpd5 xcurv.xpd6 xcurv.xpd7 xcurv.xpd8 xcurv.xpf1 xcurv.xpf2 )
 * add each comparator only while its correction flows: the idle side of a comparator is meant to be in triode
 set n_cold = ( xcurv.xjc1 xcurv.xjc1c xcurv.xjc2 xcurv.xjc2c xcurv.xjc3 xcurv.xjc3c xcurv.xjc4 xcurv.xjc4c xcurv.xjc5 xcurv.xjc5c xcurv.xdc1 xcurv.xdc2 xcurv.xdc3 xcurv.xoc1 )

@@ -1,6 +1,6 @@
 * vref_curv: piecewise-linear curvature correction from a CTAT shunt against I0 copies
 * The shunt current I_C = I_A + I_B: A is an nfet gated one pfet VSG above VSS (overdrive |VTP| - VTN,
-* up about 35% at sf), B an nfet gated one nfet VGS above an nfet reference (overdrive VGS of that diode,
+* up about 35% at sf), B an nfet gated one nfet VGS above an nfet reference (overdrive about that VGS,
 * down about 6% at sf). At a quarter A the n/p skew cancels in the sum; both fall about 1.2 %/K against I0.
 .subckt vref_curv VDD VSS VBP VBPC VBN VBNC CCEN VREF PA
 
@@ -23,11 +23,14 @@ xs3 s2 g s3 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1
 xs4 s3 g s4 VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 4
 xs5 s4 g VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ A segment 5
 
-* shunt B reference: nfet diode dd on reference diode R, both fed one I0 unit
-xpr1 pr1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ I0 unit: feeds the B reference
-xpr2 gb VBPC pr1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode unit
-xdd1 gb gb rb VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ W/L 80, weak inversion: its VGS (0.5 V, -1.3 mV/K) is the threshold left in B's overdrive
-xr1 rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ R: cancels B's threshold (L=4 tracks the L=20 segments within 3 mV at every corner); W/L 50 keeps it in weak inversion
+* shunt B reference in two branches, neither stacking two diodes: R's drain holds gb and the
+* follower dd sets R's gate one VGS(dd) below it, so the loop holds gb = VGS(R) + VGS(dd)
+xpr1 pr1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one 20 um finger of the I0 unit: R's current, I0/3
+xpr2 gb VBPC pr1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode third: gb free of VDD
+xr1 gb rb VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=4 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ R: cancels B's threshold (L=4 tracks the L=20 segments within 3 mV at every corner); W/L 16.5 at I0/3 keeps it in weak inversion
+xdd1 VDD gb rb VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ follower, W/L 32 at I0/2 in weak inversion, drawn as eight 4 um fingers (set on the extracted breakpoints): its VGS (0.55 V, -1.3 mV/K) is the threshold left in B's overdrive; its drain on VDD moves gb by -5 mV/V
+xns1 rb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half NU unit: the follower's current, I0/2
+xcb VSS gb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate capacitor, 1 pF on gb: makes it the loop's dominant pole (R's 2 pF gate at rb is the other): a step overshoots under 1%
 
 * shunt B: sink I_B through the shunt's own segments, gate one VGS(dd) above R
 xt1 d gb t1 VSS sky130_fd_pr__nfet_01v8 w=1.23 l=20 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ B: 5 x W=1.23 L=20 in series, overdrive about 0.4 V: three quarters of I_C

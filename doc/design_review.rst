@@ -341,6 +341,12 @@ The drawn reference was run through supply ramps and dips, and its generator loo
      - 36-unit pull-up, comparison mirror at L = 8
      - ``kick_released_mismatch``, ``release_margin``, ``make startup-mismatch``
      - Met: margin 8.8 nA or more, sigma 1.8; 0 of 100
+   * - W9
+     - Shunt B's reference stacked two diode-connected nfets in one branch
+     - low
+     - R's drain holds B's gate; a follower lifts R's gate
+     - ``make diode-stack``; ``curv``
+     - Met: no stacked branch; breakpoints -0.6 to 2.9 C, 94.1 to 99.6 C
    * - m1
      - Leaving ``unit_current_sigma`` pending was unnecessary: the breakpoint copies need their matching (the hot break moves about 3.3 K per 1% of copy error)
      - minor

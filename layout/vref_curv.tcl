@@ -107,7 +107,7 @@ dummy dj2 nfet 4 12 1 [expr {$xj + 13 * $jpitch}] $yr2 c1 VSS
 set r2top [top xdc1]
 
 # collect the diode gates from below, logic and cascode sources and drains from above
-set y [chan c2 [expr {$r2top + 60}] {{d gc gb} {nc} {VSS} {nh} {nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4 gh rb} {VDD ccb}}]
+set y [chan c2 [expr {$r2top + 60}] {{d gc} {nc} {VSS} {nh} {nj1 nj2 nj3 njc1 njc2 njc3 njc4 njc5 njh1 njh2 njh3 njh4 gh} {VDD ccb}}]
 gate xoc1 c2 gc
 foreach m {xdc1 xdc2 xdc3} { gate $m c2 nc }
 foreach m $junits { gate $m c2 d }
@@ -138,9 +138,6 @@ sd xinn c2 {ccb VSS}
 sd xtcn c2 {nc gc}
 sd xthn c2 {nh gh}
 sd xclc c2 {gc VSS}
-# place the dd diode under the rb spine
-mos xdd1 nfet 4 1 20 13514 $yr3
-sd2 xdd1 c2 gb rb
 # centre each J cascode over its unit, in the same order, dummies at both ends
 set xc [expr {$xj + 842}]
 dummy djc1 nfet 4 1 3 $xc $yr3 c2 VSS
@@ -157,10 +154,9 @@ set r3top [expr {$yr3 + 914}]
 
 # run a substrate strip over the cascode row, under the tracks of c3
 set yp [expr {$r3top + 150}]
-set y [chan c3 [expr {$r3top + 60}] {{ccb gb} {VBNC} {VSS} {CCEN rb g}}]
+set y [chan c3 [expr {$r3top + 60}] {{ccb} {VBNC} {VSS} {CCEN rb g}}]
 foreach m {xclh xinp xinn xtcn xthn} { gate $m c3 CCEN }
 foreach m {xthp xtcp xclc} { gate $m c3 ccb }
-gate xdd1 c3 gb
 foreach m $junits { gate ${m}c c3 VBNC }
 foreach m {djc1 djc2} { gate $m c3 VSS }
 
@@ -173,8 +169,18 @@ sdrail xoh1 VDD [expr {$ynb + 17}] {VDD - VDD -}
 sdrail xdh1 VDD [expr {$ynb + 17}] {VDD - VDD}
 tapstrip n 5700 $ynb [expr {[right xdh1] + 200}] [expr {$ynb + 34}]
 rect nwell 5500 [expr {$ynb - 200}] [expr {[right xdh1] + 400}] [expr {$yb3 + 2662}]
-mos xr1 nfet 12.5 4 16 16000 $yb3
-sd2 xr1 c3 rb VSS
+# the follower between the output well and the substrate strip, its drains on a metal1 run
+# from the well's VDD strip; R, the gate capacitor and the follower's sink right of the strip
+mos xdd1 nfet 4 1 8 12980 $yb3
+rect metal1 [expr {[right xdh1] + 150}] [expr {$ynb - 13}] [right xdd1] [expr {$ynb + 47}]
+sdrail xdd1 VDD [expr {$ynb + 17}] {VDD - VDD - VDD - VDD - VDD}
+mos xr1 nfet 11 4 6 16000 $yb3
+sd xr1 c3 {VSS - VSS - VSS - VSS}
+set x [expr {[right xr1] + 100}]
+set x [expr {[mos xcb nfet 12 10 1 $x $yb3] + 100}]
+sd2 xcb c3 VSS VSS
+mos xns1 nfet 6 6 1 $x $yb3
+sd xns1 c3 {VSS rb}
 # place the pfet diodes in their own well on g, between one-finger dummies tied to g
 set xpd [expr {$x0 + $wrow - 2 * 1388 - 8 * 2646 - 9 * 60}]
 set x $xpd
@@ -193,12 +199,17 @@ set b3top [expr {$yb3 + 2614}]
 set ypu [expr {$b3top + 150}]
 
 # collect R row gates and output drains from below, cascode drains from above
-set y [chan c4 [expr {$b3top + 60}] {{nc gb rb d VSS} {gh nh} {PA g}}]
+set y [chan c4 [expr {$b3top + 60}] {{nc gb d VSS} {gh nh} {PA rb g} {VBN}}]
 gate xoh1 c4 gh
 gate xdh1 c4 nh
 sd xoh1 c4 {- PA - PA} up
 sd xdh1 c4 {- nh -} up
 gate xr1 c4 rb
+sd xr1 c4 {- gb - gb - gb -} up
+gate xdd1 c4 gb
+sd xdd1 c3 {- rb - rb - rb - rb -}
+gate xcb c4 gb
+gate xns1 c4 VBN
 foreach m $pds { gate $m c4 VSS }
 foreach m {dpd1 dpd2} { gate $m c4 g }
 
@@ -208,18 +219,25 @@ set yb4 [expr {$y + 60}]
 set xu0 [expr {$x0 + 3188 + 60}]
 proc xu {k} { global xu0; expr {$xu0 + $k * 9364} }
 set casc {xpc2 xpr2 xpf2 xph2 xpg2}
-foreach m $casc xc [list [xu 0] [xu 1] [expr {[strip xt1 1] - 65}] [xu 3] [xu 4]] {
-    mos $m pfet 2 1 6 $xc $yb4
+# R's feed is a third of a unit: its cascode has two fingers; the one-finger feed and its
+# two-finger dummy take rs more than a unit, so the units right of it sit rs further on
+set rs 190
+foreach m $casc xc [list [xu 0] [xu 1] [expr {[strip xt1 1] - 65}] [expr {[xu 3] + $rs}] [expr {[xu 4] + $rs}]] {
+    mos $m pfet 2 1 [expr {$m eq "xpr2" ? 2 : 6}] $xc $yb4
 }
 mos dc1 pfet 2 1 6 3600 $yb4
 mos dc2 pfet 2 1 6 52300 $yb4
 set b4top [top xpc2]
-foreach m $casc dn {nc gb d nh g} { sd $m c4 [list $dn - $dn - $dn - $dn] }
+foreach m $casc dn {nc gb d nh g} {
+    sd $m c4 [lrange [list $dn - $dn - $dn - $dn] 0 [dict get $dev($m) nf]]
+}
 
 # collect cascode gates and sources from below, I0 drains from above
 set y [chan c5 [expr {$b4top + 60}] {{VBPC} {pg1 pr1 pf1 pc1 ph1}}]
 foreach m $casc { gate $m c5 VBPC }
-foreach m $casc p {pc1 pr1 pf1 ph1 pg1} { sd $m c5 [list - $p - $p - $p -] up }
+foreach m $casc p {pc1 pr1 pf1 ph1 pg1} {
+    sd $m c5 [lrange [list - $p - $p - $p -] 0 [dict get $dev($m) nf]] up
+}
 
 # lay the well strip under the I0 row level with the pX track; tie the cascode dummies onto it
 set ynl [expr {$y - 107}]
@@ -231,15 +249,25 @@ set yt [expr {$ynl + 100}]
 set x $x0
 set x [expr {[mos du1 pfet 20 15 1 $x $yt] + 60}]
 set units {xpc1 xpr1 xpf1 xph1 xpg1}
+# R's feed xpr1 is one finger of a unit, the other two a dummy on VDD
 foreach m $units p {pc1 pr1 pf1 ph1 pg1} {
+    if {$m eq "xpr1"} {
+        set x [expr {[mos $m pfet 20 15 1 $x $yt] + 60}]
+        sd $m c5 [list - $p]
+        sdrail $m VDD $ynm {VDD -}
+        set x [expr {[mos dur pfet 20 15 2 $x $yt] + 60}]
+        sdrail dur VDD $ynm {VDD VDD VDD}
+        continue
+    }
     set x [expr {[mos $m pfet 20 15 3 $x $yt] + 60}]
     sd $m c5 [list - $p - $p]
     sdrail $m VDD $ynm {VDD - VDD -}
 }
+if {[lindex [bbox xph1] 0] != [expr {[xu 3] + $rs}]} { error "I0 row: xph1 is not above its cascode" }
 set xe [mos du2 pfet 20 15 1 $x $yt]
 foreach m {du1 du2} { sdrail $m VDD $ynm {VDD VDD} }
 set ynu [expr {[top xpc1] + 100}]
-foreach m {du1 du2} { gaterail $m VDD [expr {$ynu + 17}] }
+foreach m {du1 du2 dur} { gaterail $m VDD [expr {$ynu + 17}] }
 
 # take the I0 gates to a track between two VDD guards, the lower one level with the top well
 # strip, the upper one in a channel of its own
@@ -280,18 +308,17 @@ spine VBNC [px VBNC] $ytop {c3}
 spine CCEN [px CCEN] $ytop {c3}
 spine VREF [px VREF] $ytop {c1}
 spine PA [px PA] $ytop {c4}
-# give VBN, which reaches no device, a stub for its pin
-rect metal4 [expr {[px VBN] - 40}] [expr {$ytop - 400}] [expr {[px VBN] + 40}] $ytop
+spine VBN [px VBN] $ytop {c4}
 # raise each internal spine from the cascode drain (or the strip) its net starts at
 spine nc [strip xpc2 0] "" {c1 c2 c4}
-spine gb [strip xpr2 0] "" {c1 c2 c3 c4}
+spine gb [strip xpr2 0] "" {c1 c4}
 spine d [strip xpf2 0] "" {c1 c2 c4}
 spine nh [strip xph2 0] "" {c2 c4}
 spine g [strip xpg2 0] "" {c1 c3 c4}
-spine rb [strip xdd1 13] "" {c2 c3 c4}
 spine gh [strip xclh 0] "" {c2 c4}
 spine ccb [strip xinn 0] "" {c2 c3}
 spine VSS [strip xpd2 1] "" {c3 c4}
+spine rb [strip xdd1 1] "" {c3 c4}
 foreach m $junits { spine n[string range $m 1 end] [strip ${m}c 1] "" {c1 c2} }
 
 # shield VBP's track on VDD: the guard tracks as long as it, a metal1 plate from the well
@@ -304,7 +331,7 @@ rect metal1 [expr {$xv1 - 50}] [expr {$ynu - 13}] [expr {$xv2 + 50}] [expr {$yto
 rect nwell 170 [expr {$ynu + 130}] [expr {$xw + 200}] [expr {$ytop - 85}]
 
 # label the internal nets
-foreach {n c} {g c1 gb c1 d c1 nc c1 nh c2 gc c2 gh c2 ccb c2 rb c2 \
+foreach {n c} {g c1 gb c1 d c1 nc c1 nh c2 gc c2 gh c2 ccb c2 rb c4 \
                pg1 c5 pr1 c5 pf1 c5 pc1 c5 ph1 c5} { name $n $c }
 foreach m $junits { name n[string range $m 1 end] c1 }
 tracks

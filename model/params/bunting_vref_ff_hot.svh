@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.950000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.095313962e-01 V      first-order curve at T0
-//   TC1       -3.203506965e-05 V/K    linear term
-//   TC2        9.635950257e-07 V/K^2  quadratic term
-//   GC         8.565655066e-05 V/K    cold correction slope
-//   TBC        1.132000000e+01 C      cold breakpoint
-//   SC         2.680000000e+00 K      cold onset width
-//   GH         1.778919730e-04 V/K    hot correction slope
-//   TBH        8.780000000e+01 C      hot breakpoint
-//   SH         1.200000000e-01 K      hot onset width
-//   A0         1.892664932e-04 V/V    DC supply gain
-//   AINF       1.971743034e-02 V/V    supply gain above the pole
-//   FP         3.788691049e+05 Hz     supply pole
-//   VON        1.259385383e+00 V      start threshold
-//   TON_DELAY  8.855184989e-07 s      delay from VON to the settle
-//   TAU_UP     2.992515255e-06 s      settling time constant
-//   I0         1.385980065e-05 A      supply current at T0
-//   IT1        1.127603433e-08 A/K    linear term
-//   IT2        3.360467954e-11 A/K^2  quadratic term
-//   IGC        2.013748040e-09 A/K    cold correction current slope
-//   IGH       -1.050218566e-11 A/K    hot correction current slope
-//   IV         6.356089544e-08 A/V    supply slope
+//   V0         8.095313961e-01 V      first-order curve at T0
+//   TC1       -3.203506935e-05 V/K    linear term
+//   TC2        9.635950144e-07 V/K^2  quadratic term
+//   GC         8.519509602e-05 V/K    cold correction slope
+//   TBC        1.108000000e+01 C      cold breakpoint
+//   SC         2.620000000e+00 K      cold onset width
+//   GH         1.771539422e-04 V/K    hot correction slope
+//   TBH        8.776000000e+01 C      hot breakpoint
+//   SH         1.000000000e-01 K      hot onset width
+//   A0        -1.114599806e-04 V/V    DC supply gain
+//   AINF      -2.005030692e-02 V/V    supply gain above the pole
+//   FP         3.352699780e+05 Hz     supply pole
+//   VON        1.258516894e+00 V      start threshold
+//   TON_DELAY  9.616832141e-07 s      delay from VON to the settle
+//   TAU_UP     2.757084611e-06 s      settling time constant
+//   I0         1.369652032e-05 A      supply current at T0
+//   IT1        1.119110855e-08 A/K    linear term
+//   IT2        3.310225063e-11 A/K^2  quadratic term
+//   IGC        2.003237046e-09 A/K    cold correction current slope
+//   IGH       -1.045142660e-11 A/K    hot correction current slope
+//   IV         6.736821641e-08 A/V    supply slope
 `define BUNTING_VREF_FF_HOT \
     .CORNER("ff_hot"), \
     .VDD_NOM(1.950000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.095313962e-01), \
-    .TC1(-3.203506965e-05), \
-    .TC2(9.635950257e-07), \
-    .GC(8.565655066e-05), \
-    .TBC(1.132000000e+01), \
-    .SC(2.680000000e+00), \
-    .GH(1.778919730e-04), \
-    .TBH(8.780000000e+01), \
-    .SH(1.200000000e-01), \
-    .A0(1.892664932e-04), \
-    .AINF(1.971743034e-02), \
-    .FP(3.788691049e+05), \
-    .VON(1.259385383e+00), \
-    .TON_DELAY(8.855184989e-07), \
-    .TAU_UP(2.992515255e-06), \
-    .I0(1.385980065e-05), \
-    .IT1(1.127603433e-08), \
-    .IT2(3.360467954e-11), \
-    .IGC(2.013748040e-09), \
-    .IGH(-1.050218566e-11), \
-    .IV(6.356089544e-08)
+    .V0(8.095313961e-01), \
+    .TC1(-3.203506935e-05), \
+    .TC2(9.635950144e-07), \
+    .GC(8.519509602e-05), \
+    .TBC(1.108000000e+01), \
+    .SC(2.620000000e+00), \
+    .GH(1.771539422e-04), \
+    .TBH(8.776000000e+01), \
+    .SH(1.000000000e-01), \
+    .A0(-1.114599806e-04), \
+    .AINF(-2.005030692e-02), \
+    .FP(3.352699780e+05), \
+    .VON(1.258516894e+00), \
+    .TON_DELAY(9.616832141e-07), \
+    .TAU_UP(2.757084611e-06), \
+    .I0(1.369652032e-05), \
+    .IT1(1.119110855e-08), \
+    .IT2(3.310225063e-11), \
+    .IGC(2.003237046e-09), \
+    .IGH(-1.045142660e-11), \
+    .IV(6.736821641e-08)

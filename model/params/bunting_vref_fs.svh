@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.542232465e-01 V      first-order curve at T0
-//   TC1       -2.813625369e-05 V/K    linear term
-//   TC2        9.621757275e-07 V/K^2  quadratic term
-//   GC         8.141378885e-05 V/K    cold correction slope
-//   TBC        1.292000000e+01 C      cold breakpoint
-//   SC         2.680000000e+00 K      cold onset width
-//   GH         1.761557919e-04 V/K    hot correction slope
-//   TBH        9.268000000e+01 C      hot breakpoint
-//   SH         1.000000000e-01 K      hot onset width
-//   A0         2.723420496e-04 V/V    DC supply gain
-//   AINF       2.034392769e-02 V/V    supply gain above the pole
-//   FP         1.853112176e+05 Hz     supply pole
-//   VON        1.315834412e+00 V      start threshold
-//   TON_DELAY  1.445947863e-06 s      delay from VON to the settle
-//   TAU_UP     2.327682619e-06 s      settling time constant
-//   I0         1.356165017e-05 A      supply current at T0
-//   IT1        1.154874373e-08 A/K    linear term
-//   IT2        3.202198895e-11 A/K^2  quadratic term
-//   IGC        1.876961193e-09 A/K    cold correction current slope
-//   IGH       -1.108154253e-11 A/K    hot correction current slope
-//   IV         7.444908991e-08 A/V    supply slope
+//   V0         8.542232467e-01 V      first-order curve at T0
+//   TC1       -2.813625338e-05 V/K    linear term
+//   TC2        9.621757142e-07 V/K^2  quadratic term
+//   GC         8.097218622e-05 V/K    cold correction slope
+//   TBC        1.288000000e+01 C      cold breakpoint
+//   SC         2.640000000e+00 K      cold onset width
+//   GH         1.755074047e-04 V/K    hot correction slope
+//   TBH        9.296000000e+01 C      hot breakpoint
+//   SH         1.400000000e-01 K      hot onset width
+//   A0         2.723487369e-04 V/V    DC supply gain
+//   AINF       2.102707051e-02 V/V    supply gain above the pole
+//   FP         1.819347354e+05 Hz     supply pole
+//   VON        1.315834441e+00 V      start threshold
+//   TON_DELAY  1.668550012e-06 s      delay from VON to the settle
+//   TAU_UP     1.906723734e-06 s      settling time constant
+//   I0         1.339074249e-05 A      supply current at T0
+//   IT1        1.148663766e-08 A/K    linear term
+//   IT2        3.144887244e-11 A/K^2  quadratic term
+//   IGC        1.866858193e-09 A/K    cold correction current slope
+//   IGH       -1.101562595e-11 A/K    hot correction current slope
+//   IV         8.237210035e-08 A/V    supply slope
 `define BUNTING_VREF_FS \
     .CORNER("fs"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.542232465e-01), \
-    .TC1(-2.813625369e-05), \
-    .TC2(9.621757275e-07), \
-    .GC(8.141378885e-05), \
-    .TBC(1.292000000e+01), \
-    .SC(2.680000000e+00), \
-    .GH(1.761557919e-04), \
-    .TBH(9.268000000e+01), \
-    .SH(1.000000000e-01), \
-    .A0(2.723420496e-04), \
-    .AINF(2.034392769e-02), \
-    .FP(1.853112176e+05), \
-    .VON(1.315834412e+00), \
-    .TON_DELAY(1.445947863e-06), \
-    .TAU_UP(2.327682619e-06), \
-    .I0(1.356165017e-05), \
-    .IT1(1.154874373e-08), \
-    .IT2(3.202198895e-11), \
-    .IGC(1.876961193e-09), \
-    .IGH(-1.108154253e-11), \
-    .IV(7.444908991e-08)
+    .V0(8.542232467e-01), \
+    .TC1(-2.813625338e-05), \
+    .TC2(9.621757142e-07), \
+    .GC(8.097218622e-05), \
+    .TBC(1.288000000e+01), \
+    .SC(2.640000000e+00), \
+    .GH(1.755074047e-04), \
+    .TBH(9.296000000e+01), \
+    .SH(1.400000000e-01), \
+    .A0(2.723487369e-04), \
+    .AINF(2.102707051e-02), \
+    .FP(1.819347354e+05), \
+    .VON(1.315834441e+00), \
+    .TON_DELAY(1.668550012e-06), \
+    .TAU_UP(1.906723734e-06), \
+    .I0(1.339074249e-05), \
+    .IT1(1.148663766e-08), \
+    .IT2(3.144887244e-11), \
+    .IGC(1.866858193e-09), \
+    .IGH(-1.101562595e-11), \
+    .IV(8.237210035e-08)

@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         7.997745804e-01 V      first-order curve at T0
-//   TC1       -2.787092229e-05 V/K    linear term
-//   TC2        9.697269683e-07 V/K^2  quadratic term
-//   GC         8.319324326e-05 V/K    cold correction slope
-//   TBC        1.028000000e+01 C      cold breakpoint
+//   V0         7.997745805e-01 V      first-order curve at T0
+//   TC1       -2.787092432e-05 V/K    linear term
+//   TC2        9.697269863e-07 V/K^2  quadratic term
+//   GC         8.284753909e-05 V/K    cold correction slope
+//   TBC        1.024000000e+01 C      cold breakpoint
 //   SC         2.460000000e+00 K      cold onset width
-//   GH         1.736923230e-04 V/K    hot correction slope
-//   TBH        8.864000000e+01 C      hot breakpoint
+//   GH         1.732109886e-04 V/K    hot correction slope
+//   TBH        8.888000000e+01 C      hot breakpoint
 //   SH         1.000000000e-01 K      hot onset width
-//   A0         3.074962560e-04 V/V    DC supply gain
-//   AINF       2.006800646e-02 V/V    supply gain above the pole
-//   FP         1.907662216e+05 Hz     supply pole
-//   VON        1.392781183e+00 V      start threshold
-//   TON_DELAY  5.498893032e-07 s      delay from VON to the settle
-//   TAU_UP     2.710893751e-06 s      settling time constant
-//   I0         1.386983031e-05 A      supply current at T0
-//   IT1        1.082935637e-08 A/K    linear term
-//   IT2        3.548241195e-11 A/K^2  quadratic term
-//   IGC        1.965735128e-09 A/K    cold correction current slope
-//   IGH       -9.257728073e-12 A/K    hot correction current slope
-//   IV         7.282946446e-08 A/V    supply slope
+//   A0         3.075143578e-04 V/V    DC supply gain
+//   AINF       2.073229530e-02 V/V    supply gain above the pole
+//   FP         1.877590863e+05 Hz     supply pole
+//   VON        1.392781236e+00 V      start threshold
+//   TON_DELAY  7.007250609e-07 s      delay from VON to the settle
+//   TAU_UP     2.385697011e-06 s      settling time constant
+//   I0         1.370492689e-05 A      supply current at T0
+//   IT1        1.075661816e-08 A/K    linear term
+//   IT2        3.491990916e-11 A/K^2  quadratic term
+//   IGC        1.957623900e-09 A/K    cold correction current slope
+//   IGH       -9.185774855e-12 A/K    hot correction current slope
+//   IV         7.997147646e-08 A/V    supply slope
 `define BUNTING_VREF_SF \
     .CORNER("sf"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(7.997745804e-01), \
-    .TC1(-2.787092229e-05), \
-    .TC2(9.697269683e-07), \
-    .GC(8.319324326e-05), \
-    .TBC(1.028000000e+01), \
+    .V0(7.997745805e-01), \
+    .TC1(-2.787092432e-05), \
+    .TC2(9.697269863e-07), \
+    .GC(8.284753909e-05), \
+    .TBC(1.024000000e+01), \
     .SC(2.460000000e+00), \
-    .GH(1.736923230e-04), \
-    .TBH(8.864000000e+01), \
+    .GH(1.732109886e-04), \
+    .TBH(8.888000000e+01), \
     .SH(1.000000000e-01), \
-    .A0(3.074962560e-04), \
-    .AINF(2.006800646e-02), \
-    .FP(1.907662216e+05), \
-    .VON(1.392781183e+00), \
-    .TON_DELAY(5.498893032e-07), \
-    .TAU_UP(2.710893751e-06), \
-    .I0(1.386983031e-05), \
-    .IT1(1.082935637e-08), \
-    .IT2(3.548241195e-11), \
-    .IGC(1.965735128e-09), \
-    .IGH(-9.257728073e-12), \
-    .IV(7.282946446e-08)
+    .A0(3.075143578e-04), \
+    .AINF(2.073229530e-02), \
+    .FP(1.877590863e+05), \
+    .VON(1.392781236e+00), \
+    .TON_DELAY(7.007250609e-07), \
+    .TAU_UP(2.385697011e-06), \
+    .I0(1.370492689e-05), \
+    .IT1(1.075661816e-08), \
+    .IT2(3.491990916e-11), \
+    .IGC(1.957623900e-09), \
+    .IGH(-9.185774855e-12), \
+    .IV(7.997147646e-08)

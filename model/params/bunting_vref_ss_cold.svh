@@ -5,49 +5,49 @@
 //
 //   VDD_NOM    1.700000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
-//   V0         8.445381080e-01 V      first-order curve at T0
-//   TC1       -2.386621297e-05 V/K    linear term
-//   TC2        9.686942072e-07 V/K^2  quadratic term
-//   GC         7.901755950e-05 V/K    cold correction slope
-//   TBC        1.032000000e+01 C      cold breakpoint
-//   SC         2.380000000e+00 K      cold onset width
-//   GH         1.726923154e-04 V/K    hot correction slope
-//   TBH        9.072000000e+01 C      hot breakpoint
-//   SH         1.800000000e-01 K      hot onset width
-//   A0         4.288376391e-04 V/V    DC supply gain
-//   AINF       2.049966952e-02 V/V    supply gain above the pole
-//   FP         1.927581392e+05 Hz     supply pole
-//   VON        1.424659768e+00 V      start threshold
-//   TON_DELAY  1.132456066e-06 s      delay from VON to the settle
-//   TAU_UP     2.146039275e-06 s      settling time constant
-//   I0         1.358959251e-05 A      supply current at T0
-//   IT1        1.105404275e-08 A/K    linear term
-//   IT2        3.407022043e-11 A/K^2  quadratic term
-//   IGC        1.834054130e-09 A/K    cold correction current slope
-//   IGH       -1.051391251e-11 A/K    hot correction current slope
-//   IV         8.613821300e-08 A/V    supply slope
+//   V0         8.445381077e-01 V      first-order curve at T0
+//   TC1       -2.386621259e-05 V/K    linear term
+//   TC2        9.686942853e-07 V/K^2  quadratic term
+//   GC         7.874769280e-05 V/K    cold correction slope
+//   TBC        1.036000000e+01 C      cold breakpoint
+//   SC         2.400000000e+00 K      cold onset width
+//   GH         1.724610354e-04 V/K    hot correction slope
+//   TBH        9.120000000e+01 C      hot breakpoint
+//   SH         1.000000000e-01 K      hot onset width
+//   A0         5.837492859e-04 V/V    DC supply gain
+//   AINF       2.122042013e-02 V/V    supply gain above the pole
+//   FP         1.934539915e+05 Hz     supply pole
+//   VON        1.424767295e+00 V      start threshold
+//   TON_DELAY  1.364112230e-06 s      delay from VON to the settle
+//   TAU_UP     1.704566479e-06 s      settling time constant
+//   I0         1.341740187e-05 A      supply current at T0
+//   IT1        1.100104624e-08 A/K    linear term
+//   IT2        3.345348905e-11 A/K^2  quadratic term
+//   IGC        1.827734602e-09 A/K    cold correction current slope
+//   IGH       -1.046091123e-11 A/K    hot correction current slope
+//   IV         9.521276203e-08 A/V    supply slope
 `define BUNTING_VREF_SS_COLD \
     .CORNER("ss_cold"), \
     .VDD_NOM(1.700000000e+00), \
     .T0(2.700000000e+01), \
-    .V0(8.445381080e-01), \
-    .TC1(-2.386621297e-05), \
-    .TC2(9.686942072e-07), \
-    .GC(7.901755950e-05), \
-    .TBC(1.032000000e+01), \
-    .SC(2.380000000e+00), \
-    .GH(1.726923154e-04), \
-    .TBH(9.072000000e+01), \
-    .SH(1.800000000e-01), \
-    .A0(4.288376391e-04), \
-    .AINF(2.049966952e-02), \
-    .FP(1.927581392e+05), \
-    .VON(1.424659768e+00), \
-    .TON_DELAY(1.132456066e-06), \
-    .TAU_UP(2.146039275e-06), \
-    .I0(1.358959251e-05), \
-    .IT1(1.105404275e-08), \
-    .IT2(3.407022043e-11), \
-    .IGC(1.834054130e-09), \
-    .IGH(-1.051391251e-11), \
-    .IV(8.613821300e-08)
+    .V0(8.445381077e-01), \
+    .TC1(-2.386621259e-05), \
+    .TC2(9.686942853e-07), \
+    .GC(7.874769280e-05), \
+    .TBC(1.036000000e+01), \
+    .SC(2.400000000e+00), \
+    .GH(1.724610354e-04), \
+    .TBH(9.120000000e+01), \
+    .SH(1.000000000e-01), \
+    .A0(5.837492859e-04), \
+    .AINF(2.122042013e-02), \
+    .FP(1.934539915e+05), \
+    .VON(1.424767295e+00), \
+    .TON_DELAY(1.364112230e-06), \
+    .TAU_UP(1.704566479e-06), \
+    .I0(1.341740187e-05), \
+    .IT1(1.100104624e-08), \
+    .IT2(3.345348905e-11), \
+    .IGC(1.827734602e-09), \
+    .IGH(-1.046091123e-11), \
+    .IV(9.521276203e-08)

@@ -6,48 +6,48 @@
 //   VDD_NOM    1.800000000e+00 V      supply of the fit
 //   T0         2.700000000e+01 C      centre of the polynomials
 //   V0         8.269989887e-01 V      first-order curve at T0
-//   TC1       -2.803355148e-05 V/K    linear term
-//   TC2        9.659450168e-07 V/K^2  quadratic term
-//   GC         8.229134471e-05 V/K    cold correction slope
-//   TBC        1.084000000e+01 C      cold breakpoint
-//   SC         2.480000000e+00 K      cold onset width
-//   GH         1.759028274e-04 V/K    hot correction slope
-//   TBH        8.928000000e+01 C      hot breakpoint
+//   TC1       -2.803355102e-05 V/K    linear term
+//   TC2        9.659450204e-07 V/K^2  quadratic term
+//   GC         8.189012970e-05 V/K    cold correction slope
+//   TBC        1.080000000e+01 C      cold breakpoint
+//   SC         2.440000000e+00 K      cold onset width
+//   GH         1.752185021e-04 V/K    hot correction slope
+//   TBH        8.952000000e+01 C      hot breakpoint
 //   SH         1.000000000e-01 K      hot onset width
-//   A0         2.876262975e-04 V/V    DC supply gain
-//   AINF       2.021378751e-02 V/V    supply gain above the pole
-//   FP         1.879558762e+05 Hz     supply pole
-//   VON        1.353023171e+00 V      start threshold
-//   TON_DELAY  1.008535582e-06 s      delay from VON to the settle
-//   TAU_UP     2.488249129e-06 s      settling time constant
-//   I0         1.372326441e-05 A      supply current at T0
-//   IT1        1.117156902e-08 A/K    linear term
-//   IT2        3.381955264e-11 A/K^2  quadratic term
-//   IGC        1.922607688e-09 A/K    cold correction current slope
-//   IGH       -1.060481092e-11 A/K    hot correction current slope
-//   IV         7.350960566e-08 A/V    supply slope
+//   A0         2.876359051e-04 V/V    DC supply gain
+//   AINF       2.088852549e-02 V/V    supply gain above the pole
+//   FP         1.848619149e+05 Hz     supply pole
+//   VON        1.353023138e+00 V      start threshold
+//   TON_DELAY  1.166724667e-06 s      delay from VON to the settle
+//   TAU_UP     2.147798879e-06 s      settling time constant
+//   I0         1.355523862e-05 A      supply current at T0
+//   IT1        1.110461977e-08 A/K    linear term
+//   IT2        3.325161970e-11 A/K^2  quadratic term
+//   IGC        1.913304751e-09 A/K    cold correction current slope
+//   IGH       -1.053222733e-11 A/K    hot correction current slope
+//   IV         8.105200633e-08 A/V    supply slope
 `define BUNTING_VREF_TT \
     .CORNER("tt"), \
     .VDD_NOM(1.800000000e+00), \
     .T0(2.700000000e+01), \
     .V0(8.269989887e-01), \
-    .TC1(-2.803355148e-05), \
-    .TC2(9.659450168e-07), \
-    .GC(8.229134471e-05), \
-    .TBC(1.084000000e+01), \
-    .SC(2.480000000e+00), \
-    .GH(1.759028274e-04), \
-    .TBH(8.928000000e+01), \
+    .TC1(-2.803355102e-05), \
+    .TC2(9.659450204e-07), \
+    .GC(8.189012970e-05), \
+    .TBC(1.080000000e+01), \
+    .SC(2.440000000e+00), \
+    .GH(1.752185021e-04), \
+    .TBH(8.952000000e+01), \
     .SH(1.000000000e-01), \
-    .A0(2.876262975e-04), \
-    .AINF(2.021378751e-02), \
-    .FP(1.879558762e+05), \
-    .VON(1.353023171e+00), \
-    .TON_DELAY(1.008535582e-06), \
-    .TAU_UP(2.488249129e-06), \
-    .I0(1.372326441e-05), \
-    .IT1(1.117156902e-08), \
-    .IT2(3.381955264e-11), \
-    .IGC(1.922607688e-09), \
-    .IGH(-1.060481092e-11), \
-    .IV(7.350960566e-08)
+    .A0(2.876359051e-04), \
+    .AINF(2.088852549e-02), \
+    .FP(1.848619149e+05), \
+    .VON(1.353023138e+00), \
+    .TON_DELAY(1.166724667e-06), \
+    .TAU_UP(2.147798879e-06), \
+    .I0(1.355523862e-05), \
+    .IT1(1.110461977e-08), \
+    .IT2(3.325161970e-11), \
+    .IGC(1.913304751e-09), \
+    .IGH(-1.053222733e-11), \
+    .IV(8.105200633e-08)

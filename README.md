@@ -24,7 +24,7 @@ The user guide, with every figure's source and run, the curves at each corner an
                                       +--- C_F 10 pF MIM --- VSS
 ```
 
-VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit current I0 (about 1 uA) follows mu T^2, so every overdrive and every triode drop biased from it is proportional to T and cancels the threshold's slope. Vcorr is zero between two breakpoints (where each correction current reaches 2% of I0: near 1 C and 96 C at typical, within 3.1 C and 5.0 C over the five corners, skew corners included) and pulls the cold and hot ends of the first-order bowl down. The technique follows "A Resistorless Voltage Reference with High-order Temperature Curvature Compensation in 55 nm CMOS Process" (sections 2 to 3.2) and the piecewise-linear correction of "A new curvature-corrected CMOS bandgap voltage reference" (section 2).
+VREF = VTH(M33) + VOV(M33) + VDS(M34) + dVGS(MA, MB) + Vcorr(T). The unit current I0 (about 1 uA) follows mu T^2, so every overdrive and every triode drop biased from it is proportional to T and cancels the threshold's slope. Vcorr is zero between two breakpoints (where each correction current reaches 2% of I0: near 1 C and 96 C at typical, within 3.5 C and 5.5 C over the five corners, skew corners included) and pulls the cold and hot ends of the first-order bowl down. The technique follows "A Resistorless Voltage Reference with High-order Temperature Curvature Compensation in 55 nm CMOS Process" (sections 2 to 3.2) and the piecewise-linear correction of "A new curvature-corrected CMOS bandgap voltage reference" (section 2).
 
 ## Pins
 
@@ -41,20 +41,20 @@ The figures below are from `signoff run signoff/bunting_vref.toml` (the run that
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 16.9 | ppm/C | tt | met, extracted |
-| drift at each corner, 1.7 and 1.95 V | at most 150 | 22.6 | ppm/C | ff_hot, 1.95 V | met, extracted |
-| PSRR at 10 kHz | at least 30 | 58.8 | dB | ss_cold | met, extracted |
+| drift, -40 to 125 C, 1.8 V, typical (box method) | at most 60 | 17.1 | ppm/C | tt | met, extracted |
+| drift at each corner, 1.7 and 1.95 V | at most 150 | 22.8 | ppm/C | ff_hot, 1.95 V | met, extracted |
+| PSRR at 10 kHz | at least 30 | 58.1 | dB | ss_cold | met, extracted |
 | 100 mV, 10 MHz supply square wave, VREF peak-to-peak | at most 8 | 0.40 | mV | ff_hot | met, extracted |
-| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.46 | mV | tt | met, extracted |
-| start-up, 10 us ramp, settled within 1% | at most 40 | 22.9 | us | sf, 125 C | met, extracted |
-| supply current, typical, 27 C | at most 16 | 13.7 | uA | tt | met, extracted |
+| VREF sigma, 30 fixed-seed mismatch samples, typical | at most 8 | 1.27 | mV | tt | met, extracted |
+| start-up, 10 us ramp, settled within 1% | at most 40 | 21.9 | us | sf, 125 C | met, extracted |
+| supply current, typical, 27 C | at most 16 | 13.6 | uA | tt | met, extracted |
 | VREF, typical | 740 to 900 | 827.1 | mV | tt | met, extracted |
-| VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 799.8 to 856.4 | mV | | met, extracted |
+| VREF at every corner, -40 / 27 / 125 C, 1.7 / 1.95 V | 700 to 950 | 799.8 to 856.5 | mV | | met, extracted |
 | overshoot after a load-current step | at most 20 | 0 | % | every corner, -40 and 125 C | met, extracted |
 | model against extracted transistors, over the temperature sweep | at most 3 | 0.39 | mV | ff_hot (0.38 to 0.39 at every corner) | met, model against extracted |
 | model bench failures / checks | 0 / at least 40 | 0 / 109 | count | tt | met, model |
-| drift, typical (stretch) | at most 40 | 16.9 | ppm/C | tt | met, extracted |
-| line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 0.36 | mV/V | ss_cold | met, extracted |
+| drift, typical (stretch) | at most 40 | 17.1 | ppm/C | tt | met, extracted |
+| line regulation, 1.7 to 1.95 V (stretch) | at most 5 | 0.51 | mV/V | ss_cold | met, extracted |
 
 The drawn reference also passes `signoff run signoff/bunting_vref_layout.toml`: Magic DRC with the kit's full rules and KLayout DRC with no error, netgen LVS matched for the top and each block, extraction, the row `drawn_vref` (VREF 700 to 950 mV at -40, 27 and 125 C and 1.7 and 1.95 V at tt, ss_cold and ff_hot, extracted) and the planted layout fault (a PTAT pair unit's drain on the wrong net, caught by LVS). Its only open row is the project's area budget (`area_budget`, below), so its last line is SIGNOFF OPEN.
 
@@ -64,29 +64,29 @@ The project's own rows, from the same run:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| wake: settled within 1% after ramps from 0 of 1, 10 and 100 us and dips to 1.0 / 0.6 V for 20 us and to 0 V for 5 us, from the supply's arrival | at most 20 | 18.6 | us | ss_cold, -40 C (100 us ramp) | met, extracted |
-| wake: VREF's peak above its settled value in the same cases | at most 5 | 70.1 | % | ff_hot, 27 C | open |
+| wake: settled within 1% after ramps from 0 of 1, 10 and 100 us and dips to 1.0 / 0.6 V for 20 us and to 0 V for 5 us, from the supply's arrival | at most 20 | 18.9 | us | ss_cold, -40 C (100 us ramp) | met, extracted |
+| wake: VREF's peak above its settled value in the same cases | at most 5 | 70.2 | % | ff_hot, 27 C | open |
 | generator return ratio (self-bias loop, DC) | at most 0.5 | 0.38 | ratio | ss_cold | met, extracted |
-| restart from VBP, VBN or VBNC dead | at most 20 | 18.4 | us | sf, 125 C (VBP) | met, extracted |
-| restart from VBPC, or VBPC and VBN, dead | at most 20 | 15.8 | us | ss_cold, 27 C | met, extracted |
-| restart from the former second stable state | at most 20 | 21.0 | us | ss_cold, 125 C | open |
+| restart from VBP, VBN or VBNC dead | at most 20 | 17.6 | us | sf, 125 C (VBP) | met, extracted |
+| restart from VBPC, or VBPC and VBN, dead | at most 20 | 16.2 | us | ss_cold, 27 C | met, extracted |
+| restart from the former second stable state | at most 20 | 20.1 | us | ss_cold, 125 C | open |
 | start-up kick at the operating point, 100 fixed-seed mismatch samples | at most 0.1 | 1.2e-08 | V | fs, 1.95 V, -40 C | met, extracted |
 | start-up release margin (extra current into the comparison node that would arm the kick), -40 / 27 / 125 C, 1.7 / 1.95 V | at least 8 | 8.8 | nA | fs, 1.95 V, -40 C | met, extracted |
-| restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 14.0 | us | sf, 125 C | met, extracted |
-| VREF sigma, 30 samples, the error budget's share | at most 4 | 1.46 | mV | tt | met, extracted |
-| PSRR at 10 kHz, the error budget's target | at least 50 | 58.8 | dB | ss_cold | met, extracted |
-| core supply current, typical, 27 C | at most 9.5 | 13.7 | uA | tt | open |
-| drift with CCEN high at the skew corners | at most 60 | 17.6 | ppm/C | sf | met, extracted |
-| drift with CCEN high over drift with CCEN low | at most 1 | 0.44 | ratio | ff_hot | met, extracted |
+| restart after a 1.0 V, 20 us brown-out, from the supply's return | at most 40 | 13.0 | us | sf, 125 C | met, extracted |
+| VREF sigma, 30 samples, the error budget's share | at most 4 | 1.27 | mV | tt | met, extracted |
+| PSRR at 10 kHz, the error budget's target | at least 50 | 58.1 | dB | ss_cold | met, extracted |
+| core supply current, typical, 27 C | at most 9.5 | 13.6 | uA | tt | open |
+| drift with CCEN high at the skew corners | at most 60 | 17.7 | ppm/C | sf | met, extracted |
+| drift with CCEN high over drift with CCEN low | at most 1 | 0.45 | ratio | ff_hot | met, extracted |
 | unit current, typical | 0.7 to 1.3 | 0.95 | uA | tt | met, extracted |
 | unit current sigma at a copy, 30 samples | at most 1 | 0.85 | % of I0 | tt | met, extracted |
-| breakpoints (cold / hot, as the `curv` bench reads them), both supplies | -3 to 12 / 86 to 101 | -0.2 to 2.9 / 94.1 to 99.1 | C | | met, extracted |
+| breakpoints (cold / hot, as the `curv` bench reads them), both supplies | -3 to 12 / 86 to 101 | -0.6 to 2.9 / 94.1 to 99.6 | C | | met, extracted |
 | worst saturation margin at 1.65 V | at least 50 | 76.7 | mV | ss_cold | open (tool), met on the schematic |
-| area of the drawn reference | at most 50,000 | 84,968 | um^2 | layout run | open |
+| area of the drawn reference | at most 50,000 | 86,529 | um^2 | layout run | open |
 
-With the correction off (CCEN low) the same sweep gives 48.0 ppm/C at tt, so the piecewise-linear correction removes about two thirds of the drift, and it does so at every corner (ratio at most 0.44). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, extracted: sigma 1.48 mV, drift 95th percentile 25.9 ppm/C over 100 samples), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
+With the correction off (CCEN low) the same sweep gives 48.0 ppm/C at tt, so the piecewise-linear correction removes about two thirds of the drift, and it does so at every corner (ratio at most 0.45). The saturation margin reads each device's VDSAT by name, which only the schematic keeps, so `make headroom-schematic` checks it on the schematic and the extracted row stays open with a reason that starts with `tool:`. The rest of the project's rows (unit current law, ratio slopes, CCEN leakage and toggle, start-up kick) and the review that each covers are in `doc/design_review.rst`; the open items, with their figures and attempts, are in `signoff/pending`, which CI prints. The error budget, with the 300-sample mismatch record (`make mismatch`, extracted: sigma 1.47 mV, drift 95th percentile 25.3 ppm/C over 100 samples), is in `doc/error-budget.md`; the crossings of the specification's ranges (`make crossings`, schematic) are in `doc/crossings.md`.
 
-Output noise from `.noise` is 228 nV/sqrt(Hz) at 10 kHz at tt (292 at ff_hot, 125 C) and 74.5 uV from 10 Hz to 1 MHz at tt (102 at ff_hot) (rows `noise_10k` and `noise_integrated` of the same run, extracted); 0.1 to 10 Hz is not simulated. The model's own rows, from the same run: the model's drift is 16.4 ppm/C at tt (`model_drift_typ`, at most 60; the transistors' 16.9), the committed parameter files agree with the transistors within 0.39 mV at every corner (`model_params_current`), and its supply current within 0.041 uA (`model_current`). The datasheet gives every row with its min, typ and max, the model's parameters at each corner and how its supply rejection was fitted.
+Output noise from `.noise` is 229 nV/sqrt(Hz) at 10 kHz at tt (293 at ff_hot, 125 C) and 75.1 uV from 10 Hz to 1 MHz at tt (102 at ff_hot) (rows `noise_10k` and `noise_integrated` of the same run, extracted); 0.1 to 10 Hz is not simulated. The model's own rows, from the same run: the model's drift is 16.5 ppm/C at tt (`model_drift_typ`, at most 60; the transistors' 17.1), the committed parameter files agree with the transistors within 0.39 mV at every corner (`model_params_current`), and its supply current within 0.040 uA (`model_current`). The datasheet gives every row with its min, typ and max, the model's parameters at each corner and how its supply rejection was fitted.
 
 ![VREF against temperature at each corner, correction off and on](doc/vref_temp.png)
 
@@ -105,7 +105,7 @@ The reference is drawn in Magic from the kit's device generators by one Tcl scri
 | mirror units and cascodes | each block's I0 units in one row of equal three-finger units with dummies, the cascodes in a row of their own |
 | curvature J diode and copies | one row: cold and hot copies alternating on both sides of the three J units, dummies at both ends; the cascodes above in the same order |
 
-The area is 86,363 um^2 (495 x 174 um, `bunting_vref.area_um2` in the layout run) against the project's budget of 50,000 um^2 (open) and the plan's 0.025 mm^2. The devices alone take about 0.028 mm^2 (about 20,000 um^2 of gate, most of it the eleven 900 um^2 I0 units, the generator's 4,900 um^2 M array and the correction block's 800 um^2 reference, and 7,000 um^2 of MIM), so neither figure can be met with these sizes; the blocks are 2.1 to 7.1 times their gate area. VBP's tracks run between VDD guard tracks over a VDD plate in the generator, the CTAT stage, the correction block, the start-up and the top's channels, and the generator, the CTAT stage and the start-up order their port spines VSS, VDD, VBP, which keeps VBP's wiring capacitance to VSS at 23 fF (65 fF before), worth 3.5 to 6.6 dB of supply rejection at 10 kHz.
+The area is 86,529 um^2 (496 x 174.5 um, `bunting_vref.area_um2` in the layout run) against the project's budget of 50,000 um^2 (open) and the plan's 0.025 mm^2. The devices alone take about 0.028 mm^2 (about 20,000 um^2 of gate, most of it the eleven 900 um^2 I0 unit sites, one of them a one-finger third of a unit beside a two-finger dummy, and the generator's 4,900 um^2 M array, and 7,000 um^2 of MIM), so neither figure can be met with these sizes; the blocks are 2.1 to 7.1 times their gate area. VBP's tracks run between VDD guard tracks over a VDD plate in the generator, the CTAT stage, the correction block, the start-up and the top's channels, and the generator, the CTAT stage and the start-up order their port spines VSS, VDD, VBP, which keeps VBP's wiring capacitance to VSS at 23 fF (65 fF before), worth 3.5 to 6.6 dB of supply rejection at 10 kHz.
 
 ![Layout of the reference](doc/layout.png)
 
@@ -123,7 +123,7 @@ Draw the layout (every block, then the top, into `build/layout/`):
 
     make layout
 
-Run what CI runs (the short tests of the bench measurement scripts, of the record, fit and datasheet scripts and of the model's bench, the layout, the whole `signoff run` of the layout configuration and of the reference, each followed by the time that each of its benches took, the check that the datasheet's tables are those of the run, the schematic headroom check, then the open items):
+Run what CI runs (the short tests of the bench measurement scripts, of the record, fit and datasheet scripts and of the model's bench, the check that no branch of any block stacks two diode-connected devices (`make diode-stack`), the layout, the whole `signoff run` of the layout configuration and of the reference, each followed by the time that each of its benches took, the check that the datasheet's tables are those of the run, the schematic headroom check, then the open items):
 
     make test
 
@@ -150,4 +150,4 @@ Run the model's self-checking Icarus bench alone with `make -s model-tb`, and wr
 | `tests/` | short tests of the measure scripts (inputs in `tests/cases/`), of the record, fit and datasheet scripts (`tests/py/`), of the model's bench (`tests/model_tb.sh`, planted cases in `tests/cases/model_tb_*`), and the planted faults (`tests/faults/`) |
 | `model/` | the real-number model, its parameter files (generated by `make model`), its self-checking bench and the sweep the fit runs (`model/tb/`) |
 | `doc/` | datasheet and its curves, error budget and mismatch record, design review, design notes, crossings |
-| `scripts/` | the model's fit and bench (`model_fit.py`, `model_bench.py`), the datasheet's table generator, the plot scripts, the record scripts behind `make mismatch`, `make crossings` and `make wake`, the bench time report (`bench_times.py`), and the layout picture's renderer |
+| `scripts/` | the model's fit and bench (`model_fit.py`, `model_bench.py`), the check for stacked diode-connected devices (`diode_stack.py`), the datasheet's table generator, the plot scripts, the record scripts behind `make mismatch`, `make crossings` and `make wake`, the bench time report (`bench_times.py`), and the layout picture's renderer |

@@ -96,6 +96,8 @@ Each entry is a failure met while designing BUNTING-VREF, with its cause and the
 
 **A reference built from the shunt's own L=20 segments killed the slope and the headroom.** At I0 those stacks run in strong inversion, so the reference's PTAT overdrive cancelled the CTAT drive and lifted B's gate to 1.6 V (ratio slope 0.00 %/K). Narrow W=0.42 segments did not track the reference at the skew corners (-35 / -16 / +4 mV at sf / tt / fs). Fix: the wide L=4 reference in weak inversion and B's segments at W=1.23.
 
+**Shunt B's reference stacked two diode-connected devices in one branch**, which the specification rules out: the W/L 80 nfet diode had its source on the drain of the L=4 reference diode, both on one I0 feed. Its purpose held (the feed kept 91 mV of VDS - VDSAT at ss, 1.7 V, -40 C, schematic), but no row or test checked the rule. Fix: `scripts/diode_stack.py` (`make diode-stack`, in `make test`) walks every series branch of the six cells and fails where one holds two diode-connected elements; on the former circuit it named this branch and no other. The reference is now two branches in which no device is diode-connected: R (W=66 L=4, I0/3 from one 20 um finger of a unit) has its drain on gb and its gate on rb, and the follower dd (W=32 L=1, drain on VDD) carries I0/2 from a half NU unit on rb, so the loop holds gb = VGS(R) + VGS(dd) at about the former current densities, and B's overdrive is still one nfet VGS with no pfet threshold in it. gb stays about 1.17 V at ss_cold because B needs it there; the feed's margin is now 103 mV (schematic). Three things came with it. A 20 nA current drawn from gb overshot by 30 to 43% in its step response (tt, ss_cold, ff_hot, schematic): R's 2 pF gate at rb and gb's 1 pF of segment gates made two poles close together. A 1 pF gate capacitor on gb (W=12 L=10) makes gb the dominant pole, and the step then overshoots by at most 1% (same three corners). The follower's drain on VDD moves gb by about -5 mV/V, so each breakpoint now moves 0.4 to 0.6 C from 1.7 to 1.95 V (under 0.1 C before). And the drawn follower's fingers set its VGS: W=34 in eight 4.25 um fingers put both breakpoints about 0.7 C earlier than before on the extracted reference and drift at tt rose from 16.9 to 17.9 ppm/C (`signoff run`, extracted); W=32 in eight 4 um fingers, the former diode's finger width, gives 17.1 ppm/C at tt and 22.8 at ff_hot, with the breakpoints at -0.6 to 2.9 C (cold) and 94.1 to 99.6 C (hot) over the five corners and both supplies, against -0.2 to 2.9 and 94.1 to 99.1 before (`drift` and `curv`, extracted). The reference draws 0.83 I0 instead of 1.
+
 **Exact copies tilted the first-order curve.** With every copy at exactly I0 (6% less than before) VDS34 fell and the CCEN-low curve ran 823.0 mV at -40 C and 817.9 mV at 125 C, with 2.6 mV of fall between the breaks; drift at tt was 29 ppm/C. Fix: M34 at W=2.55 (was 2.8) levels the ends (833.8 and 834.2 mV), and a two-piece fit to the levelled curve set the gains: g_c = 13/36 (was 19/36), g_h = 50/24 (was 1) with the hot break at I_C = I0/6 (3.6 J copies). Drift at tt fell to 18.7 ppm/C and is 18.0 to 20.5 ppm/C at all five corners (`drift`). A later hot break with more gain reads 15.7 ppm/C at tt but puts the hot break at 100.8 C at fs, 0.2 C inside its window, so it was not taken.
 
 **The start-up fault produced an error, not a failing figure.** With the VBPC kick removed the alive check voided every run of the `startup` bench, so sign-off counted the planted fault as a crash and not as a catch. Fix: the settling measure takes a window for a valid final value, and a final VREF outside 0.7 to 0.95 V reads as not settled within the record.

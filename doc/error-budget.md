@@ -23,7 +23,7 @@ The measured figure is about two thirds of the plan's. The plan's sum treats VDS
 | triode device M34 | 1.5 mV | 102 um^2 in two units | in the line above |
 | PTAT pair MA/MB threshold | 0.8 mV | 40 um^2 a unit, three units | 0.6 mV (schematic, measured once during the first design, as above) |
 | mirror ratios (k_c, L2, tail) | 2.0 mV | 900 um^2 PMOS units for k_c, 144 um^2 PMOS and 72 um^2 NMOS units elsewhere, separate instances | in the two lines above |
-| all mismatch, root-sum-square | 3.5 mV target, 4 mV project limit, 8 mV specification | | 1.46 mV at tt (30 samples, extracted, rows `mismatch_sigma` and `mismatch_sigma_budget`); 1.48 mV over 300 samples (record below) |
+| all mismatch, root-sum-square | 3.5 mV target, 4 mV project limit, 8 mV specification | | 1.27 mV at tt (30 samples, extracted, rows `mismatch_sigma` and `mismatch_sigma_budget`; ngspice draws each device's mismatch in the extracted netlist's order, so a redrawn block moves every draw, and other sets of 30 gave 1.46 and 1.77 mV); 1.47 mV over 300 samples (record below) |
 
 A 30-sample sigma reads within about 26% of the true value. The unit current is now inside its 1% allocation at a copy, and the whole VREF sigma is about a fifth of the specification's limit. The CTAT and PTAT stage shares were measured on an ideal bias during the first design and have not been rerun since the mirror units changed; the signoff run simulates every device's mismatch at once, so it gives the total, not the split.
 
@@ -33,12 +33,12 @@ A 30-sample sigma reads within about 26% of the true value. The unit current is 
 
 | figure | samples | value |
 |---|---|---|
-| VREF mean | 300 | 827.10 mV |
-| VREF sigma | 300 | 1.482 mV (limit 8 mV) |
-| VREF worst sample | 300 | 822.52 mV, sample 283, -4.59 mV from the mean |
-| drift median | 100 | 18.6 ppm/C |
-| drift 95th percentile | 100 | 25.9 ppm/C |
-| drift worst sample | 100 | 33.3 ppm/C, sample 23 (limit 60 ppm/C) |
+| VREF mean | 300 | 827.15 mV |
+| VREF sigma | 300 | 1.471 mV (limit 8 mV) |
+| VREF worst sample | 300 | 822.93 mV, sample 225, -4.21 mV from the mean |
+| drift median | 100 | 18.3 ppm/C |
+| drift 95th percentile | 100 | 25.3 ppm/C |
+| drift worst sample | 100 | 28.8 ppm/C, sample 51 (limit 60 ppm/C) |
 
 <!-- end of mismatch record -->
 
@@ -47,10 +47,10 @@ A 30-sample sigma reads within about 26% of the true value. The unit current is 
 | source | allocation | share today |
 |---|---|---|
 | first-order slope left | 1.0 mV span | the CCEN-low curve ends within 0.3 mV of each other at tt (833.6 mV at -40 C, 833.3 mV at 125 C, extracted); its bowl is 6.5 mV deep |
-| curvature residue after correction | 2.5 mV span | 2.3 mV span at tt (16.9 ppm/C, extracted); 15.4 to 22.6 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt the median is 18.6, the 95th percentile 25.9 (the project holds it to at most 40) and the worst 33.3 ppm/C (record above) |
-| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.0 C over corners (94.1 to 99.1 C, extracted); cold: 3.1 C (-0.2 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); the mismatch sigmas, 1.26 C (cold) and 3.25 C (hot), are from the former circuit (`curv`, 30 samples at tt, schematic) and have not been rerun |
+| curvature residue after correction | 2.5 mV span | 2.3 mV span at tt (17.1 ppm/C, extracted); 15.8 to 22.8 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt the median is 18.3, the 95th percentile 25.3 (the project holds it to at most 40) and the worst 28.8 ppm/C (record above) |
+| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.5 C over corners (94.1 to 99.6 C, extracted); cold: 3.5 C (-0.6 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); mismatch sigmas 1.28 C (cold) and 2.81 C (hot) (30 samples at tt, schematic; 1.24 and 2.95 C on the reference before it was split into two branches, same run), so corners plus 3 sigma are 7.4 C and 13.9 C |
 | start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.02 mV of its source once running (`kick_released`, extracted), off current in the pA range; the kick stays released in each of 100 mismatch samples at fs, 1.95 V, -40 C, where its margin is thinnest (`kick_released_mismatch`, extracted) |
 | supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.40 mV pp worst (ff_hot, extracted) |
-| line regulation, 1.7 to 1.95 V | 2 mV/V | 0.36 mV/V worst (ss_cold, extracted) |
+| line regulation, 1.7 to 1.95 V | 2 mV/V | 0.51 mV/V worst (ss_cold, extracted) |
 
-The drift, ripple, line, breakpoint and mismatch figures marked extracted are from `signoff run signoff/bunting_vref.toml` on the drawn reference; the breakpoint sigmas are from an older `signoff sim signoff/bunting_vref.toml curv --corner tt --samples 30` on the schematic.
+The drift, ripple, line, breakpoint and mismatch figures marked extracted are from `signoff run signoff/bunting_vref.toml` on the drawn reference; the breakpoint sigmas are from `signoff sim benches/curv_mismatch.toml curv --corner tt --samples 30 --schematic`.
