@@ -48,7 +48,7 @@ A 30-sample sigma reads within about 26% of the true value. The unit current is 
 |---|---|---|
 | first-order slope left | 1.0 mV span | the CCEN-low curve ends within 0.3 mV of each other at tt (833.6 mV at -40 C, 833.3 mV at 125 C, extracted); its bowl is 6.5 mV deep |
 | curvature residue after correction | 2.5 mV span | 2.3 mV span at tt (17.1 ppm/C, extracted); 15.8 to 22.8 ppm/C over the five corners and both supplies; over 100 mismatch samples at tt the median is 18.3, the 95th percentile 25.3 (the project holds it to at most 40) and the worst 28.8 ppm/C (record above) |
-| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.5 C over corners (94.1 to 99.6 C, extracted); cold: 3.5 C (-0.6 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); mismatch sigmas 1.28 C (cold) and 2.81 C (hot) (30 samples at tt, schematic; 1.24 and 2.95 C on the reference before it was split into two branches, same run), so corners plus 3 sigma are 7.4 C and 13.9 C |
+| breakpoint spread (corners and supply, plus 3 sigma) | 15 C | hot: 5.5 C over corners (94.1 to 99.6 C, extracted); cold: 3.5 C (-0.6 to 2.9 C, extracted, where the smaller cold output reaches 2% of I0); mismatch sigmas 1.28 C (cold) and 2.81 C (hot) (30 samples at tt, schematic; 1.24 and 2.95 C for the reference before it was split into two branches, from the same bench and samples), so corners plus 3 sigma are 7.4 C and 13.9 C |
 | start-up kick leakage at 125 C | 0.2 mV | kick gate within 0.02 mV of its source once running (`kick_released`, extracted), off current in the pA range; the kick stays released in each of 100 mismatch samples at fs, 1.95 V, -40 C, where its margin is thinnest (`kick_released_mismatch`, extracted) |
 | supply ripple, 100 mV 10 MHz square wave | 2 mV pp | 0.40 mV pp worst (ff_hot, extracted) |
 | line regulation, 1.7 to 1.95 V | 2 mV/V | 0.51 mV/V worst (ss_cold, extracted) |
